@@ -4,10 +4,11 @@ CELLS := hoot_bias hoot_stage hoot_rings hoot_qnp hoot_drive hoot_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
+CONFIG := signoff/hoot.toml
 
-.PHONY: all netlists clean
+.PHONY: all netlists test test-measure sim-tt skew cpu-time ramp clean
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
 
@@ -16,7 +17,32 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $*.sch
-	@test -s $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+include mk/logic.mk
+
+# Unit tests of the measurements and the logic
+test: test-measure test-logic
+
+test-measure:
+	python3 -m pytest -v tests/test_measure.py
+
+# Main bench at the typical corner
+sim-tt: all
+	signoff sim $(CONFIG) convert --corner tt
+
+# Recorded runs, outside CI
+skew: all
+	signoff sim $(CONFIG) convert --corner tt --at skew=-40n,40n
+
+cpu-time: all
+	python3 scripts/cpu_time.py $(CONFIG) convert 14.05 tt ss_cold
+
+ramp: all
+	python3 scripts/cpu_time.py records/hoot_records.toml ramp 52.05 tt
+
+tests/cases/ramp100.txt: scripts/make_ramp.py
+	python3 scripts/make_ramp.py $@
 
 clean:
 	rm -rf build

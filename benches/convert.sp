@@ -53,7 +53,7 @@ rsclk sclk_src sclk 2k
 
 * analog core and logic
 xcore vdd 0 iref tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
-.model hoot_cosim_model d_cosim simulation="$ROOT/build/cosim/hoot_cosim.so"
+.model hoot_cosim_model d_cosim simulation="$ROOT/build/cosim/hoot_cosim.so" delay=10p
 xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 + d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 db1_0 db1_1 db1_2 db1_3 db1_4 ovr
 + hoot_logic_a

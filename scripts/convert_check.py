@@ -100,7 +100,9 @@ def check(waves, logic, vdd):
 
     ring1 = ring1_periods(r1_edges, time, waves["v(tin2)"], threshold)
     ring2 = ring2_periods(r2_edges, tin_b_rise)
-    writes = sorted([period[0] for period in ring1] + [period[0] for period in ring2])
+    # Ring 1 writes one r1 edge after its period ends, because tin2 is sampled once first
+    ring1_writes = [next((edge for edge in r1_edges if edge > period[0]), period[0]) for period in ring1]
+    writes = sorted(ring1_writes + [period[0] for period in ring2])
 
     def logic_after(name, when):
         return bus_at(logic, name, 5, when + READ_DELAY)

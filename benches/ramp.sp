@@ -1,0 +1,48 @@
+HOOT ramp run
+* 100 periods of a pulse-width ramp from 5 ns to 250 ns after two warm-up periods
+.param tr=200p
+
+* supply ramp and reference
+vdd vdd 0 pwl(0 0 100n {vdd})
+iref vdd iref 10u
+rref vdd iref 1meg
+
+* sample clock from 1 us, 2 MHz
+vck ck_src 0 pulse(0 {vdd} 1u {tr} {tr} {250n-tr} 500n)
+rck ck_src ck 500
+
+* pulse-width input from the ramp table
+atin %v([tin_src]) ramp_table
+.model ramp_table filesource (file="$ROOT/tests/cases/ramp100.txt" amplscale=[{vdd}] timerelative=false amplstep=false)
+rtin tin_src tin 500
+
+* logic controls: reset released at 200 ns, tester off
+vrst rst_src 0 pwl(0 0 200n 0 {200n+tr} {vdd})
+rrst rst_src rst_n 2k
+vtest test_src 0 0
+rtest test_src test 2k
+vhold hold_src 0 0
+rhold hold_src hold_long 2k
+vsclk sclk_src 0 0
+rsclk sclk_src sclk 2k
+
+* analog core and logic
+xcore vdd 0 iref tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
+.model hoot_cosim_model d_cosim simulation="$ROOT/build/cosim/hoot_cosim.so" delay=10p
+xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
++ d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 db1_0 db1_1 db1_2 db1_3 db1_4 ovr
++ hoot_logic_a
+
+.option reltol=1e-3
+.control
+set num_threads=1
+save v(r1) v(r2) v(tin2) v(tin_b) v(ck_b)
+tran 0.2n 52.05u uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata convert.dat v(r1) v(r2) v(tin2) v(tin_b) v(ck_b)
+eprvcd d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 db1_0 db1_1 db1_2 db1_3 db1_4 ovr > convert.vcd
+rusage totcputime
+.endc
+.end

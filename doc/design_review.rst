@@ -1,0 +1,57 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification, its limits and the plan. Each finding below was fixed in the plan before design. The last column names the run that covers the finding in this project. A row marked *pending* has its part or its run listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Ring 2 marked its period with a two-flop synchroniser of ``tin_b`` clocked by ``r2``. Ring 2 runs fast while ``tin`` is high, so a 5 ns high time was caught only 13% of the time and ``D2`` then held two periods.
+     - high
+     - A flip-flop toggled by ``tin_b`` every period is synchronised into the ``r2`` domain, and each change of its level ends a ring-2 period.
+     - ``convert`` with 5 ns and 20 ns steps (rows ``function_tt`` and ``function``). The model's sine down to 5 ns (row ``sndr``) is pending.
+   * - 2
+     - The counts crossed into the ``ck`` domain through a flag and a two-flop synchroniser, too slow for holding registers rewritten every 500 ns, so ``D1`` and ``DB1`` of one period were paired with ``D2`` of the one before.
+     - high
+     - The ``ck`` domain loads every holding register on the falling edge of ``ck_b``, 250 ns after its rise, so ``tin`` may lead or lag ``ck`` by 40 ns.
+     - ``convert`` prints ``write_margin_ns``. ``make skew`` runs ``convert`` with ``tin`` 40 ns early and 40 ns late (recorded in the README).
+   * - 3
+     - With the inverter's own gate as the node capacitance, the unstarved stage delay goes as L². At ``ss_cold`` an inverter of L = 1 to 2 um capped the fast state, and the ratio fell to 1.1 to 1.4.
+     - high
+     - Inverter L = 0.5 um, made wide for 50 fF a node.
+     - Rows ``ratio`` and ``f_min`` at ``ss_cold``. ``rings`` prints ``f_inv_mhz`` and ``inv_margin``, the inverter-limited frequency with the starving sources bypassed against the fast state.
+   * - 4
+     - A ring fed by a fixed current is slowest where a node swings the most charge, so the slow state fell near 12.6 MHz at ``ff_hot``.
+     - medium
+     - Typical slow state 18 MHz (fast 29 MHz), sized on extracted ``ff_hot``.
+     - Row ``f_min`` at ``ff_hot`` on the schematic now. The extracted rings are pending, because the layout is not drawn yet.
+   * - 5
+     - The bias bank moves every stage of a ring together. Separate 3.75 uA branches made as much noise as a cycle jitter of 0.10%, and in band it scales the whole count.
+     - high
+     - One NMOS and one PMOS diode branch of 10 uA, each ring's lines through a poly resistor and MOS decoupling, large-area devices, at most 35 ppm rms in band.
+     - ``ring_noise`` prints ``bias_noise_ppm``. Row ``sndr`` with this noise in the model is pending.
+   * - 6
+     - At four corners and ten mismatch samples CI needed about 530 CPU minutes, and one ``agree`` run passed signoff's default limit of 30 minutes.
+     - high
+     - ``agree`` and ``tester`` set ``minutes``, ``rings`` uses 0.5 us windows, planted circuit faults aim at short benches, and the CPU time per simulated microsecond is measured.
+     - ``make cpu-time`` and CI's run time, both recorded in the README.
+   * - 7
+     - ``tin2`` rises on an ``r1`` edge, so a model with its own ring phases differs from the transistors' ``D2`` by 2 on about 0.1% of samples.
+     - medium
+     - The model starts each ring at the phase read from the transistor run.
+     - Row ``agreement`` at every corner, pending until the model exists.
+   * - 8
+     - With 3.75 uA into each of four decoupled lines, the first full-swing cycle came about 1.0 us after the supply ramp.
+     - medium
+     - Bias branches of 10 uA, each line's decoupling behind its resistor.
+     - Row ``startup`` at every corner.
