@@ -22,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 include mk/logic.mk
 
 # Unit tests of the measurements and the logic
-test: test-measure test-logic
+test: test-measure test-logic test-cosim
 
 test-measure:
 	python3 -m pytest -v tests/test_measure.py
