@@ -58,15 +58,19 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 + d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 db1_0 db1_1 db1_2 db1_3 db1_4 ovr
 + hoot_logic_a
 
-* analog power over the staircase, reference branch included
-.meas tran supply_avg avg i(vdd) from=2u to=14u
-.meas tran analog_power_uw param='-supply_avg*vdd*1e6'
-
-.option reltol=1e-3
+* XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
+* time steps of the core. The 0.5 ns step cap keeps the bridges' events resolved.
+.option reltol=1e-3 xtrtol=7
 .control
 set num_threads=1
-save v(r1) v(r2) v(tin2) v(tin_b) v(ck_b) i(vdd)
-tran 0.2n 14.05u uic
+save v(r1) v(r2) v(tin2) v(tin_b) v(ck_b) v(vdd) i(vdd)
+tran 0.5n 14.05u uic
+
+* analog power over the staircase, reference branch included
+let supply_power = -v(vdd)*i(vdd)
+meas tran power_avg avg supply_power from=2u to=14u
+let analog_power_uw = power_avg*1e6
+print analog_power_uw
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -32,11 +32,13 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 + d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 db1_0 db1_1 db1_2 db1_3 db1_4 ovr
 + hoot_logic_a
 
-.option reltol=1e-3
+* XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
+* time steps of the core. The 0.5 ns step cap keeps the bridges' events resolved.
+.option reltol=1e-3 xtrtol=7
 .control
 set num_threads=1
 save v(r1) v(r2) v(ck_b) v(sclk) v(sdo) v(force1) v(force2)
-tran 0.2n 21.9u uic
+tran 0.5n 21.9u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

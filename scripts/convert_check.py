@@ -57,7 +57,9 @@ def last_before(periods, when):
 def tin2_width_errors(time, waves, threshold, db1_of_pulse):
     """Measured tin2 widths against (DB1 + q1) / F_F1 for each pulse.
 
-    A pulse that does not start on the second r1 edge after tin_b falls is wrong by any width.
+    The residue q1 is ring 1's phase when tin2 falls, because the logic ends the ring-1
+    period on the fall of tin2, not of tin_b. A pulse that does not start on the second
+    r1 edge after tin_b falls is wrong by any width.
     """
     r1_edges = crossings(time, waves["v(r1)"], threshold, True)
     tin_b_rise = crossings(time, waves["v(tin_b)"], threshold, True)
@@ -70,11 +72,11 @@ def tin2_width_errors(time, waves, threshold, db1_of_pulse):
         end = next((rise for rise in tin_b_rise if rise > start), None)
         if stop is None or end is None:
             continue
-        inside = [edge for edge in r1_edges if start - 1e-9 <= edge <= end]
+        inside = [edge for edge in r1_edges if start - WIDTH_TOLERANCE <= edge <= stop]
         if len(inside) < 2:
             continue
         period = (inside[-1] - inside[0]) / (len(inside) - 1)
-        residue = (end - inside[-1]) / period
+        residue = (stop - inside[-1]) / period
         db1 = db1_of_pulse(end)
         if db1 is None:
             continue

@@ -140,7 +140,7 @@ T1, T2 = 1 / 29e6, 1 / 23e6
 T_CK = 500e-9
 
 
-def synthetic_converter(widths, launch=1, late_fall=60e-12):
+def synthetic_converter(widths, launch=1, late_fall=60e-12, late_rise=150e-12):
     """Rings at fixed frequencies, tin_b pulses, and tin2 by the propagator's rule."""
     stop = (len(widths) + 1) * T_CK
     r1 = square(T1, 3e-9, stop)
@@ -150,7 +150,7 @@ def synthetic_converter(widths, launch=1, late_fall=60e-12):
     tin2 = []
     for k, (rise, fall) in enumerate(tin_b):
         later = [edge for edge in r1_edges if edge > fall]
-        start = later[launch] + 150e-12
+        start = later[launch] + late_rise
         end = tin_b[k + 1][0] if k + 1 < len(tin_b) else stop
         tin2.append((start, end + late_fall))
     ck_b = [(k * T_CK + 40e-9, k * T_CK + 290e-9) for k in range(len(widths))]
@@ -217,13 +217,22 @@ def test_convert_catches_early_propagator(tmp_path):
     assert figures["bad_samples"] == figures["checked_samples"]
 
 
-def test_convert_catches_late_tin2_fall(tmp_path):
-    waves = synthetic_converter([125e-9, 125e-9, 5e-9, 20e-9], late_fall=2e-9)
+def test_convert_catches_late_tin2_rise(tmp_path):
+    waves = synthetic_converter([125e-9, 125e-9, 5e-9, 20e-9], late_rise=2e-9)
     path = tmp_path / "logic.vcd"
     write_vcd(path, logic_from_waves(waves))
     figures = convert_check.check(waves, read_vcd(path), VDD)
     assert figures["bad_samples"] == 2
-    assert 1.8 < figures["tin2_width_error_ns"] < 2.2
+    assert figures["tin2_width_error_ns"] > 1.5
+
+
+def test_convert_accepts_late_tin2_fall(tmp_path):
+    waves = synthetic_converter([125e-9, 125e-9, 5e-9, 20e-9], late_fall=600e-12)
+    path = tmp_path / "logic.vcd"
+    write_vcd(path, logic_from_waves(waves))
+    figures = convert_check.check(waves, read_vcd(path), VDD)
+    assert figures["bad_samples"] == 0
+    assert figures["tin2_width_error_ns"] < 0.5
 
 
 def test_convert_catches_stuck_ring():

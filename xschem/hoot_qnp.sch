@@ -10,8 +10,10 @@ T {stage 2 precharge 0.5u, evaluate 0.6u: s2 falls before stage 3 reacts} 240 -1
 T {clear 0.3u: holds s2 low while tin_b is high} 440 140 0 0 0.2 0.2 {}
 T {stage 3, 0.5u/0.3u} 540 -140 0 0 0.2 0.2 {}
 T {keeper L=1u: weak, settles q1_b when tin_b falls on an r1 edge} 840 -140 0 0 0.2 0.2 {}
-T {flip-flop 2, same sizes, D is q1, output q2_b} -60 420 0 0 0.2 0.2 {}
-T {NOR 1.5u/0.5u: two PMOS in series, 10 fF in about 100 ps} 1440 -140 0 0 0.2 0.2 {}
+T {flip-flop 2, same sizes, D is q1_d, output q2_b} -60 420 0 0 0.2 0.2 {}
+T {hold delay, two inverters at L=1u: q1 reaches flip-flop 2 after its s2 has evaluated} 1100 420 0 0 0.2 0.2 {}
+T {NOR 1.5u/0.5u: two PMOS in series} 1440 -140 0 0 0.2 0.2 {}
+T {output delay, L=1u then 1.5u/0.5u: tin2 moves 0.4 ns after r1, hold margin for the ring-1 flip-flops; drives 10 fF} 1800 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdd}
@@ -89,7 +91,7 @@ C {lab_pin.sym} 1120 130 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1120 100 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l62 lab=q1}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=q1_d}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=ff2_mid}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -99,7 +101,7 @@ C {lab_pin.sym} 20 730 0 0 {name=l67 lab=ff2_s1}
 C {lab_pin.sym} 20 700 0 0 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l69 lab=ff2_s1}
-C {lab_pin.sym} -20 800 0 0 {name=l70 lab=q1}
+C {lab_pin.sym} -20 800 0 0 {name=l70 lab=q1_d}
 C {lab_pin.sym} 20 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -150,20 +152,60 @@ C {lab_pin.sym} 1520 0 0 0 {name=l108 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M28 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l109 lab=nor_up}
 C {lab_pin.sym} 1480 100 0 0 {name=l110 lab=q2_b}
-C {lab_pin.sym} 1520 130 0 0 {name=l111 lab=tin2}
+C {lab_pin.sym} 1520 130 0 0 {name=l111 lab=nor_out}
 C {lab_pin.sym} 1520 100 0 0 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l113 lab=tin2}
+C {lab_pin.sym} 1520 170 0 0 {name=l113 lab=nor_out}
 C {lab_pin.sym} 1480 200 0 0 {name=l114 lab=tin_b}
 C {lab_pin.sym} 1520 230 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 170 0 0 {name=l117 lab=tin2}
+C {lab_pin.sym} 1720 170 0 0 {name=l117 lab=nor_out}
 C {lab_pin.sym} 1680 200 0 0 {name=l118 lab=q2_b}
 C {lab_pin.sym} 1720 230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1720 200 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=M31 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 1080 600 0 0 {name=l122 lab=q1}
+C {lab_pin.sym} 1120 630 0 0 {name=l123 lab=q1_dly_b}
+C {lab_pin.sym} 1120 600 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=M32 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 0 {name=l125 lab=q1_dly_b}
+C {lab_pin.sym} 1080 700 0 0 {name=l126 lab=q1}
+C {lab_pin.sym} 1120 730 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1120 700 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 600 0 0 {name=M33 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 1280 600 0 0 {name=l130 lab=q1_dly_b}
+C {lab_pin.sym} 1320 630 0 0 {name=l131 lab=q1_d}
+C {lab_pin.sym} 1320 600 0 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=M34 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 0 {name=l133 lab=q1_d}
+C {lab_pin.sym} 1280 700 0 0 {name=l134 lab=q1_dly_b}
+C {lab_pin.sym} 1320 730 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1320 700 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=M35 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 1880 0 0 0 {name=l138 lab=nor_out}
+C {lab_pin.sym} 1920 30 0 0 {name=l139 lab=tin2_b}
+C {lab_pin.sym} 1920 0 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=M36 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 70 0 0 {name=l141 lab=tin2_b}
+C {lab_pin.sym} 1880 100 0 0 {name=l142 lab=nor_out}
+C {lab_pin.sym} 1920 130 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 1920 100 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 2080 0 0 0 {name=l146 lab=tin2_b}
+C {lab_pin.sym} 2120 30 0 0 {name=l147 lab=tin2}
+C {lab_pin.sym} 2120 0 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 0 {name=l149 lab=tin2}
+C {lab_pin.sym} 2080 100 0 0 {name=l150 lab=tin2_b}
+C {lab_pin.sym} 2120 130 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 2120 100 0 0 {name=l152 lab=vss}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=r1}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=tin_b}
-C {opin.sym} 1800 -300 0 0 {name=p3 lab=tin2}
+C {opin.sym} 2200 -300 0 0 {name=p3 lab=tin2}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -210 0 0 {name=p5 lab=vss}

@@ -1,0 +1,50 @@
+* HOOT ring oscillator
+
+.subckt hoot_ring vbn vbp fast fast_b tap vdd vss
+
+* stages
+xs0 n16 n0 vbn vbp fast fast_b vdd vss hoot_stage
+xs1 n0 n1 vbn vbp fast fast_b vdd vss hoot_stage
+xs2 n1 n2 vbn vbp fast fast_b vdd vss hoot_stage
+xs3 n2 n3 vbn vbp fast fast_b vdd vss hoot_stage
+xs4 n3 n4 vbn vbp fast fast_b vdd vss hoot_stage
+xs5 n4 n5 vbn vbp fast fast_b vdd vss hoot_stage
+xs6 n5 n6 vbn vbp fast fast_b vdd vss hoot_stage
+xs7 n6 n7 vbn vbp fast fast_b vdd vss hoot_stage
+xs8 n7 n8 vbn vbp fast fast_b vdd vss hoot_stage
+xs9 n8 n9 vbn vbp fast fast_b vdd vss hoot_stage
+xs10 n9 n10 vbn vbp fast fast_b vdd vss hoot_stage
+xs11 n10 n11 vbn vbp fast fast_b vdd vss hoot_stage
+xs12 n11 n12 vbn vbp fast fast_b vdd vss hoot_stage
+xs13 n12 n13 vbn vbp fast fast_b vdd vss hoot_stage
+xs14 n13 n14 vbn vbp fast fast_b vdd vss hoot_stage
+xs15 n14 n15 vbn vbp fast fast_b vdd vss hoot_stage
+xs16 n15 n16 vbn vbp fast fast_b vdd vss hoot_stage
+
+* tap buffer
+xtap n16 tap vdd vss hoot_buf
+
+* estimated wire load, ring nodes
+cw0 n0 vss 2f
+cw1 n1 vss 2f
+cw2 n2 vss 2f
+cw3 n3 vss 2f
+cw4 n4 vss 2f
+cw5 n5 vss 2f
+cw6 n6 vss 2f
+cw7 n7 vss 2f
+cw8 n8 vss 2f
+cw9 n9 vss 2f
+cw10 n10 vss 2f
+cw11 n11 vss 2f
+cw12 n12 vss 2f
+cw13 n13 vss 2f
+cw14 n14 vss 2f
+cw15 n15 vss 2f
+cw16 n16 vss 2f
+
+* estimated wire load, state lines along 17 stages
+cw_fast fast vss 20f
+cw_fast_b fast_b vss 20f
+
+.ends hoot_ring
