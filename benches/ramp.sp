@@ -13,7 +13,7 @@ rck ck_src ck 500
 
 * pulse-width input from the ramp table
 atin %v([tin_src]) ramp_table
-.model ramp_table filesource (file="$ROOT/tests/cases/ramp100.txt" amplscale=[{vdd}] timerelative=false amplstep=false)
+.model ramp_table filesource (file="$ROOT/tests/cases/ramp100.txt" amploffset=[0] amplscale=[{vdd}] timerelative=false amplstep=false)
 rtin tin_src tin 500
 
 * logic controls: reset released at 200 ns, tester off

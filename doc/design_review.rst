@@ -55,3 +55,38 @@ First review
      - medium
      - Bias branches of 10 uA, each line's decoupling behind its resistor.
      - Row ``startup`` at every corner.
+
+Second review
+-------------
+
+A second review of the plan found four more cases by reading it. Each was checked with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A 17-stage ring without a reset can run with three travelling edges at three times its frequency (87 MHz), which puts ``D1`` near 40, past its 5 bits.
+     - high
+     - None in the circuit yet. The rings start from the supply ramp with one edge in every run so far, and the start-up bench prints each ring's frequency after start.
+     - Rows ``start_one_edge_ring1`` and ``start_one_edge_ring2`` of ``signoff/hoot.toml`` at every corner. A reset device and a run with mismatch and a slow ramp are open in ``signoff/pending``.
+   * - 10
+     - Interleaved stages put nodes of both rings side by side, so 0.5 fF of coupling moves ring 1 by up to 0.02 cycle per cycle with ring 2's phase, and the model's independent rings would not show it.
+     - high
+     - The layout is not drawn yet. It must place the rings as separate matched rows with a grounded shield between them, and the extracted pair must show ring 1's phase shift against ring 2's phase.
+     - Open in ``signoff/pending`` until the layout exists.
+   * - 11
+     - Flicker noise of each stage's own starving sources is slow like the bias bank's noise, but a model that treats it as white cycle jitter hides it.
+     - medium
+     - ``ring_noise`` integrates the relative current noise of the 17 stages' starving devices with the bias bank from 100 Hz to 20 kHz in ``bias_noise_ppm``. The model must add this figure as frequency noise.
+     - ``ring_noise`` (``bias_noise_ppm``). The model's use of it is open in ``signoff/pending``.
+   * - 12
+     - Both counts run from one ``tin_b`` rise to the next, so a rising edge that wanders within the allowed skew changes the period and reads as signal, about 14 codes for 40 ns of wander at 10 kHz.
+     - medium
+     - None yet. The README states the rule that the period of ``tin`` must equal the period of ``ck``. Ending the counts on ``ck_b`` is open.
+     - Open in ``signoff/pending``.

@@ -17,7 +17,22 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
                                   d1, d2, db1, ovr, sdo, force1, force2
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), simulated by `signoff sim signoff/hoot.toml BENCH --corner tt` on the commit that added the ring pair. No layout is drawn yet, and the model is not built, so no figure comes from an extracted layout or from the model. CI runs every bench at the four corners of `signoff/hoot.limits.toml`, and its log holds those figures.
+
+| Figure | Limit | Typical (`tt`) | Bench |
+|---|---|---|---|
+| Samples that disagree with the waveforms (`bad_samples`) | 0 | 0 of 24 | `convert` |
+| Analog power | at most 150 uW | 114 uW | `convert` |
+| Smallest margin from a ring-domain write to the `ck_b` load | | 137 ns | `convert` |
+| Tester counts against frequency times window (16-period hold) | within 1 count | 0.36 counts | `tester` |
+| Ring frequency, slow / fast (tester counts over 8 us) | at least 12 MHz | 17.7 / 29.2 MHz | `tester` |
+| First-ring relative cycle jitter (`.noise` estimate, one stage) | at most 0.05% (stretch 0.03%) | 0.033% | `ring_noise` |
+| In-band relative current noise of a ring's bias (100 Hz to 20 kHz) | plan budget 35 ppm | 41.6 ppm | `ring_noise` |
+| Start-up, ramp end to full swing of both rings | at most 1000 ns | 446 ns | `startup` |
+
+The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget of 35 ppm. It is not a row of the specification, but it enters the model's SNDR, so the bias bank must be improved before the model is built.
 
 ## Getting started
 
@@ -62,4 +77,16 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
-RECORDS
+## Input timing
+
+`tin` must rise within 40 ns of `ck`, either way. Both counts run from one rise of `tin_b` to the next, so the period of `tin` must equal the period of `ck` from one sample to the next. A rising edge that wanders by 40 ns at 10 kHz changes the period by up to 1.26 ns and reads as about 14 codes of signal. Ending the counts on `ck_b` instead is still open (listed in `signoff/pending`).
+
+## Recorded runs
+
+These runs are too long for CI. Each was run once on the commit named, and its result is written here as it came, failures too.
+
+SKEW_RECORD
+
+CPU_RECORD
+
+RAMP_RECORD
