@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {inverter L=0.5u: 4x minimum for low jitter, W for 55 fF a ring node} -300 -60 0 0 0.2 0.2 {}
+T {inverter L=0.5u: 4x minimum for low jitter, W for 52 fF a ring node with its wire} -300 -60 0 0 0.2 0.2 {}
 T {base legs, always on: long L for low flicker and matching, Vov near 0.25 V} -300 390 0 0 0.2 0.2 {}
-T {extra legs 0.55x base: fast/slow near 1.6 after the switch and inverter losses} 360 390 0 0 0.2 0.2 {}
+T {extra legs 0.55x base: fast/slow 1.64 at tt, 1.55 at ss_cold} 360 390 0 0 0.2 0.2 {}
 T {switches at minimum L, off the bias lines} 360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M6 l=1u w=7.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
