@@ -19,7 +19,7 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), simulated by `signoff sim signoff/hoot.toml BENCH --corner tt` on the commit that added the ring pair. No layout is drawn yet, and the model is not built, so no figure comes from an extracted layout or from the model. CI runs every bench at the four corners of `signoff/hoot.limits.toml`, and its log holds those figures.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads). No layout is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model. The first table was made by `signoff sim signoff/hoot.toml BENCH --corner tt` on commit a9ce53c.
 
 | Figure | Limit | Typical (`tt`) | Bench |
 |---|---|---|---|
@@ -31,6 +31,23 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | First-ring relative cycle jitter (`.noise` estimate, one stage) | at most 0.05% (stretch 0.03%) | 0.033% | `ring_noise` |
 | In-band relative current noise of a ring's bias (100 Hz to 20 kHz) | plan budget 35 ppm | 41.6 ppm | `ring_noise` |
 | Start-up, ramp end to full swing of both rings | at most 1000 ns | 446 ns | `startup` |
+
+The second table comes from one run of `.ci/run` (`signoff run signoff/hoot.toml`) in a fresh clone of commit 0aea4d1, whose circuits equal those of a9ce53c. It covers the four corners of `signoff/hoot.limits.toml`.
+
+| Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
+|---|---|---|---|---|---|
+| Ring 1 slow / fast (MHz) | at least 12 | 18.0 / 29.5 | 19.3 / 29.9 | 20.0 / 30.8 | 14.9 / 24.9 |
+| Ring 2 slow / fast (MHz) | at least 12 | 17.9 / 29.7 | 19.2 / 30.0 | 19.9 / 30.8 | 14.8 / 25.0 |
+| Fast over slow, lower ring | at least 1.3 | 1.64 | 1.55 | 1.54 | 1.67 |
+| Inverter-limited frequency over fast state (`inv_margin`) | plan: at least 1.5 | 3.20 | 2.94 | 2.10 | 3.88 |
+| First-ring relative cycle jitter (%) | at most 0.05 | 0.033 | 0.029 | 0.031 | 0.037 |
+| Bias noise in band (ppm) | plan: 35 | 41.6 | 44.1 | 41.3 | 39.9 |
+| Start-up (ns) | at most 1000 | 446 | 444 | 476 | 450 |
+| Ring 1 / ring 2 after start (MHz) | project row: at most 60 | 19.6 / 13.8 | 20.6 / 14.8 | 19.9 / 14.6 | 16.7 / 11.8 |
+| `convert`: samples that disagree (`bad_samples`, of 24) | 0 | 0 | 0 | 0 | 0 |
+| `convert`: smallest write-to-load margin (ns) | | 137 | 147 | 149 | 118 |
+| `convert`: largest `tin2` width error (ns) | 1 | 0.42 | 0.60 | 0.69 | 0.34 |
+| `convert`: analog power (uW) | at most 150 at `tt` | 114 | 79 | 87 | 155 |
 
 The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget of 35 ppm. It is not a row of the specification, but it enters the model's SNDR, so the bias bank must be improved before the model is built.
 
@@ -50,7 +67,7 @@ Run the tests (the waveform measurements and the logic's unit tests):
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -85,8 +102,8 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 These runs are too long for CI. Each was run once on the commit named, and its result is written here as it came, failures too.
 
-SKEW_RECORD
+**Skew of `tin` against `ck` (design review finding 2).** `make skew` runs `convert` at `tt` with `tin` 40 ns early and 40 ns late (`signoff sim signoff/hoot.toml convert --corner tt --at skew=-40n,40n`), on the schematic at commit a9ce53c. With `tin` 40 ns early, `bad_samples` was 0 of 24 and the smallest margin from a ring-domain write to the `ck_b` load was 188 ns. With `tin` 40 ns late, ngspice stopped at 7.89 us with "Timestep too small", so that run gave no figure (see `doc/notes/timestep-at-ring-edge.md`).
 
-CPU_RECORD
+**CPU time of the whole core (design review finding 6).** The core with its logic costs about 90 CPU seconds per simulated microsecond at `tt` and at `ss_cold`: the `convert` runs (14.05 us) of the CI run on commit 0aea4d1 took 1264 s at `tt` and 1241 s at `ss_cold`, read from `ps` every 20 s while CI ran on 8 loaded cores. An earlier `signoff sim signoff/hoot.toml convert --corner tt` took 1561 s (111 s per us), so the figure moves by about 20% with the load of the machine. `make cpu-time` repeats the measurement at both corners. `tester` (21.9 us) took 36 minutes at `tt`, so its `minutes` is 50, and `convert` has 40. The `rings` bench costs about 11 minutes a run because the inverter-limited pair doubles its device count.
 
-RAMP_RECORD
+**One 100-period ramp at `tt`.** `make ramp` was started on commit a9ce53c and stopped after 1508 CPU seconds to free the cores for CI, so its run time is not measured yet. At the `convert` rate above, its 52 us should take about 80 to 100 CPU minutes.
