@@ -4,4 +4,4 @@ Three `convert` runs at `tt` stopped with "Timestep too small" (step 6.25e-22 s,
 
 Cause: not found yet. The failing runs share the raised `xtrtol`, which ngspice lowers by default whenever XSPICE devices are present, so it is the first suspect. A run with the default tolerance is about twice as slow.
 
-Status: open. `convert` and `tester` runs that stop this way give no figure, and CI lists them in `signoff/pending` with this reason.
+Status: open. A `convert` or `tester` run that stops this way gives no figure, so its row fails. The CI run on commit 0aea4d1 went through at all four corners for both benches.
