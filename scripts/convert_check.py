@@ -161,12 +161,11 @@ def check(waves, logic, vdd):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    if vdd is None:
+    if "SIGNOFF_VDD" not in os.environ:
         raise MeasureError("SIGNOFF_VDD is not set")
     waves = read_wrdata(os.path.join(folder, "convert.dat"))
     logic = read_vcd(os.path.join(folder, "convert.vcd"))
-    for name, value in check(waves, logic, vdd).items():
+    for name, value in check(waves, logic, float(os.environ["SIGNOFF_VDD"])).items():
         print(f"{name} = {value:.6g}")
 
 
