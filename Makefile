@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CONFIG := signoff/hoot.toml
 
-.PHONY: all netlists test test-measure sim-tt skew cpu-time ramp clean
+.PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp clean
 
 all: netlists cosim
 
@@ -21,10 +21,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 include mk/logic.mk
 
+# Install the test runner on a fresh machine
+setup:
+	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+
 # Unit tests of the measurements and the logic
 test: test-measure test-logic test-cosim
 
-test-measure:
+test-measure: setup
 	python3 -m pytest -v tests/test_measure.py
 
 # Main bench at the typical corner

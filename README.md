@@ -61,7 +61,7 @@ Run the main bench (the converter on transistors with its logic, at the typical 
 make sim-tt
 ```
 
-Run the tests (the waveform measurements and the logic's unit tests):
+Run the tests (the waveform measurements and the logic's unit tests). The first run installs pytest if it is missing:
 
 ```
 make test
@@ -102,7 +102,7 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 These runs are too long for CI. Each was run once on the commit named, and its result is written here as it came, failures too.
 
-**Skew of `tin` against `ck` (design review finding 2).** `make skew` runs `convert` at `tt` with `tin` 40 ns early and 40 ns late (`signoff sim signoff/hoot.toml convert --corner tt --at skew=-40n,40n`), on the schematic at commit a9ce53c. With `tin` 40 ns early, `bad_samples` was 0 of 24 and the smallest margin from a ring-domain write to the `ck_b` load was 188 ns. With `tin` 40 ns late, ngspice stopped at 7.89 us with "Timestep too small", so that run gave no figure (see `doc/notes/timestep-at-ring-edge.md`).
+**Skew of `tin` against `ck` (design review finding 2).** `make skew` runs `convert` at `tt` with `tin` 40 ns early and 40 ns late (`signoff sim signoff/hoot.toml convert --corner tt --at skew=-40n,40n`), on the schematic at commit a9ce53c. With `tin` 40 ns early, `bad_samples` was 0 of 24 and the smallest margin from a ring-domain write to the `ck_b` load was 188 ns. With `tin` 40 ns late, ngspice stopped at 7.89 us with "Timestep too small", so that run gave no figure. The late run, repeated with the same command on commit 4ff7bba (circuits equal to a9ce53c), stopped at the same time, 7.88656 us. The same deck with trapezoidal integration in place of gear, all else equal, went through with `bad_samples` 0 of 24 and a smallest write-to-load margin of 98.3 ns. `doc/notes/timestep-at-ring-edge.md` has these runs and what they show of the cause.
 
 **CPU time of the whole core (design review finding 6).** The core with its logic costs about 90 CPU seconds per simulated microsecond at `tt` and at `ss_cold`: the `convert` runs (14.05 us) of the CI run on commit 0aea4d1 took 1264 s at `tt` and 1241 s at `ss_cold`, read from `ps` every 20 s while CI ran on 8 loaded cores. An earlier `signoff sim signoff/hoot.toml convert --corner tt` took 1561 s (111 s per us), so the figure moves by about 20% with the load of the machine. `make cpu-time` repeats the measurement at both corners. `tester` (21.9 us) took 36 minutes at `tt`, so its `minutes` is 50, and `convert` has 40. The `rings` bench costs about 11 minutes a run because the inverter-limited pair doubles its device count.
 
