@@ -29,7 +29,7 @@ Every figure below comes from the schematic (xschem netlists with estimated wire
 | Tester counts against frequency times window (16-period hold) | within 1 count | 0.36 counts | `tester` |
 | Ring frequency, slow / fast (tester counts over 8 us) | at least 12 MHz | 17.7 / 29.2 MHz | `tester` |
 | First-ring relative cycle jitter (`.noise` estimate, one stage) | at most 0.05% (stretch 0.03%) | 0.033% | `ring_noise` |
-| In-band relative current noise of a ring's bias (100 Hz to 20 kHz) | plan budget 35 ppm | 41.6 ppm | `ring_noise` |
+| In-band relative current noise of a ring's bias (100 Hz to 20 kHz) | plan budget 30 ppm, either state | 41.6 ppm | `ring_noise` |
 | Start-up, ramp end to full swing of both rings | at most 1000 ns | 446 ns | `startup` |
 
 The second table comes from one run of `.ci/run` (`signoff run signoff/hoot.toml`) in a fresh clone of commit 0aea4d1, whose circuits equal those of a9ce53c. It covers the four corners of `signoff/hoot.limits.toml`.
@@ -41,7 +41,7 @@ The second table comes from one run of `.ci/run` (`signoff run signoff/hoot.toml
 | Fast over slow, lower ring | at least 1.3 | 1.64 | 1.55 | 1.54 | 1.67 |
 | Inverter-limited frequency over fast state (`inv_margin`) | plan: at least 1.5 | 3.20 | 2.94 | 2.10 | 3.88 |
 | First-ring relative cycle jitter (%) | at most 0.05 | 0.033 | 0.029 | 0.031 | 0.037 |
-| Bias noise in band (ppm) | plan: 35 | 41.6 | 44.1 | 41.3 | 39.9 |
+| Bias noise in band (ppm) | plan: 30 | 41.6 | 44.1 | 41.3 | 39.9 |
 | Start-up (ns) | at most 1000 | 446 | 444 | 476 | 450 |
 | Ring 1 / ring 2 after start (MHz) | project row: at most 60 | 19.6 / 13.8 | 20.6 / 14.8 | 19.9 / 14.6 | 16.7 / 11.8 |
 | `convert`: samples that disagree (`bad_samples`, of 24) | 0 | 0 | 0 | 0 | 0 |
@@ -49,7 +49,7 @@ The second table comes from one run of `.ci/run` (`signoff run signoff/hoot.toml
 | `convert`: largest `tin2` width error (ns) | 1 | 0.42 | 0.60 | 0.69 | 0.34 |
 | `convert`: analog power (uW) | at most 150 at `tt` | 114 | 79 | 87 | 155 |
 
-The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget of 35 ppm. It is not a row of the specification, but it enters the model's SNDR, so the bias bank must be improved before the model is built.
+The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget, which was 35 ppm when these runs were made and is now 30 ppm in both ring states (only the fast state is printed yet). It is not a row of the specification, but it enters the model's SNDR, so the bias bank must be improved before the model is built.
 
 ## Getting started
 
