@@ -106,4 +106,4 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **CPU time of the whole core (design review finding 6).** The core with its logic costs about 90 CPU seconds per simulated microsecond at `tt` and at `ss_cold`: the `convert` runs (14.05 us) of the CI run on commit 0aea4d1 took 1264 s at `tt` and 1241 s at `ss_cold`, read from `ps` every 20 s while CI ran on 8 loaded cores. An earlier `signoff sim signoff/hoot.toml convert --corner tt` took 1561 s (111 s per us), so the figure moves by about 20% with the load of the machine. `make cpu-time` repeats the measurement at both corners. `tester` (21.9 us) took 36 minutes at `tt`, so its `minutes` is 50, and `convert` has 40. The `rings` bench costs about 11 minutes a run because the inverter-limited pair doubles its device count.
 
-**One 100-period ramp at `tt`.** `make ramp` was started on commit a9ce53c and stopped after 1508 CPU seconds to free the cores for CI, so its run time is not measured yet. At the `convert` rate above, its 52 us should take about 80 to 100 CPU minutes.
+**One 100-period ramp at `tt`.** `make ramp` ran the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us in all) through the core with its logic on commit 4ff7bba, whose circuits equal those of a9ce53c, with the options of `convert`. It took 3438 CPU seconds, 66 CPU seconds per simulated microsecond, while one to four other single-thread ngspice runs shared the 8 cores. It went through without a time-step failure, with `bad_samples` 0 of 100, a smallest write-to-load margin of 136.4 ns and a largest `tin2` width error of 0.42 ns.

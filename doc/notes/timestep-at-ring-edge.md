@@ -23,4 +23,4 @@ The failure is repeatable to the last digit. The core alone takes almost the sam
 
 Cause: the logic's XSPICE interface on a ring edge under gear integration at loose tolerances. The failure depends on where the steps fall, so a bench that goes through once is not proven safe, and the exact mechanism inside ngspice was not traced. The late-skew run with `xtrtol=3`, stopped at 8.2 us, also passed 7.89 us, at about 170 CPU seconds per simulated microsecond against 90 with `xtrtol=7`.
 
-Fix: open. The long benches of the core with its logic (`convert`, `tester`, the ramp) keep gear at `reltol=1e-3` and `xtrtol=7` until one option set has been run through the late-skew case and the ramp at every corner. Trapezoidal integration went through the late-skew case at `tt` in 576 s of wall time on one thread, about 41 s per simulated microsecond. A `convert` or `tester` run that stops this way gives no figure, so its row fails. The CI run on commit 0aea4d1 went through at all four corners for both benches.
+Fix: open. The long benches of the core with its logic (`convert`, `tester`, the ramp) keep gear at `reltol=1e-3` and `xtrtol=7` until one option set has been run through the late-skew case and the ramp at every corner. Trapezoidal integration went through the late-skew case at `tt` in 576 s of wall time on one thread, about 41 s per simulated microsecond. The 100-period ramp (52.05 us) went through at `tt` with the gear options of `convert` on commit 4ff7bba. A `convert` or `tester` run that stops this way gives no figure, so its row fails. The CI run on commit 0aea4d1 went through at all four corners for both benches.
