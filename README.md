@@ -67,7 +67,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`.
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`. A second run, in a fresh clone of commit e545027 (circuits and options equal to 0aea4d1), took 29 minutes (1743 s, 1711 s of it in `signoff run`) and ended the same way, with every figure of the table above the same to its printed digits. Each run of one bench at one corner used one thread, and their wall times in that run were 360 to 448 s for `rings`, 2 to 4 s for `ring_noise`, 70 to 90 s for `startup`, 774 to 812 s for `convert` and 877 to 1093 s for `tester`. Its `convert` at `tt` ran 1.56 times as fast as the 1264 s of the first run, so the run time of CI depends strongly on the machine it gets.
 
 ## Layout of the repository
 
