@@ -67,7 +67,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`. A second run, in a fresh clone of commit e545027 (circuits and options equal to 0aea4d1), took 29 minutes (1743 s, 1711 s of it in `signoff run`) and ended the same way, with every figure of the table above the same to its printed digits. Each run of one bench at one corner used one thread, and their wall times in that run were 360 to 448 s for `rings`, 2 to 4 s for `ring_noise`, 70 to 90 s for `startup`, 774 to 812 s for `convert` and 877 to 1093 s for `tester`. Its `convert` at `tt` ran 1.56 times as fast as the 1264 s of the first run, so the run time of CI depends strongly on the machine it gets.
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`. A second run, in a fresh clone of commit e545027 (circuits and options equal to 0aea4d1), took 29 minutes (1743 s, 1711 s of it in `signoff run`) and ended the same way, with every figure of the table above the same to its printed digits. Each run of one bench at one corner used one thread, and their wall times in that run were 360 to 448 s for `rings`, 2 to 4 s for `ring_noise`, 70 to 90 s for `startup`, 774 to 812 s for `convert` and 877 to 1093 s for `tester`. Its `convert` at `tt` took 812 s against the 1264 CPU seconds of the first run, so the run time of CI depends strongly on the machine it gets.
 
 ## Layout of the repository
 
@@ -104,6 +104,6 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **Skew of `tin` against `ck` (design review finding 2).** `make skew` runs `convert` at `tt` with `tin` 40 ns early and 40 ns late (`signoff sim signoff/hoot.toml convert --corner tt --at skew=-40n,40n`), on the schematic at commit a9ce53c. With `tin` 40 ns early, `bad_samples` was 0 of 24 and the smallest margin from a ring-domain write to the `ck_b` load was 188 ns. With `tin` 40 ns late, ngspice stopped at 7.89 us with "Timestep too small", so that run gave no figure. The late run, repeated with the same command on commit 4ff7bba (circuits equal to a9ce53c), stopped at the same time, 7.88656 us. The same deck with trapezoidal integration in place of gear, all else equal, went through with `bad_samples` 0 of 24 and a smallest write-to-load margin of 98.3 ns. `doc/notes/timestep-at-ring-edge.md` has these runs and what they show of the cause.
 
-**CPU time of the whole core (design review finding 6).** The core with its logic costs about 90 CPU seconds per simulated microsecond at `tt` and at `ss_cold`: the `convert` runs (14.05 us) of the CI run on commit 0aea4d1 took 1264 s at `tt` and 1241 s at `ss_cold`, read from `ps` every 20 s while CI ran on 8 loaded cores. An earlier `signoff sim signoff/hoot.toml convert --corner tt` took 1561 s (111 s per us), so the figure moves by about 20% with the load of the machine. `make cpu-time` repeats the measurement at both corners. `tester` (21.9 us) took 36 minutes at `tt`, so its `minutes` is 50, and `convert` has 40. The `rings` bench costs about 11 minutes a run because the inverter-limited pair doubles its device count.
+**CPU time of the whole core (design review finding 6).** The core with its logic costs about 90 CPU seconds per simulated microsecond at `tt` and at `ss_cold`: the `convert` runs (14.05 us) of the CI run on commit 0aea4d1 took 1264 s at `tt` and 1241 s at `ss_cold`, read from `ps` every 20 s while CI ran on 8 loaded cores. An earlier `signoff sim signoff/hoot.toml convert --corner tt` took 1561 s (111 s per us), so the figure moves by about 20% with the load of the machine. `make cpu-time` repeats the measurement at both corners. `tester` (21.9 us) took 36 minutes at `tt`, so its `minutes` is 50, and `convert` has 40. The `rings` bench cost about 11 minutes a run in that CI run (6 to 7.5 minutes in the run on e545027) because the inverter-limited pair doubles its device count.
 
 **One 100-period ramp at `tt`.** `make ramp` ran the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us in all) through the core with its logic on commit 4ff7bba, whose circuits equal those of a9ce53c, with the options of `convert`. It took 3438 CPU seconds, 66 CPU seconds per simulated microsecond, while one to four other single-thread ngspice runs shared the 8 cores. It went through without a time-step failure, with `bad_samples` 0 of 100, a smallest write-to-load margin of 136.4 ns and a largest `tin2` width error of 0.42 ns.
