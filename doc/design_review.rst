@@ -44,7 +44,7 @@ First review
      - At four corners and ten mismatch samples CI needed about 530 CPU minutes, and one ``agree`` run passed signoff's default limit of 30 minutes.
      - high
      - ``agree`` and ``tester`` set ``minutes``, ``rings`` uses 0.5 us windows, planted circuit faults aim at short benches, and the CPU time per simulated microsecond is measured.
-     - ``make cpu-time`` and CI's run time, both recorded in the README.
+     - The CPU time of the whole core per simulated microsecond (``make cpu-time`` repeats the measurement) and CI's run time, both recorded in the README.
    * - 7
      - ``tin2`` rises on an ``r1`` edge, so a model with its own ring phases differs from the transistors' ``D2`` by 2 on about 0.1% of samples.
      - medium
@@ -149,4 +149,4 @@ The converter on transistors at four corners was then reviewed with its benches 
      - The CPU budgets used the lightly loaded rate of 73 s per simulated microsecond, where CI measured 90.
      - medium
      - Budgets taken under CI's load, and CI's run time stated against its 30-minute aim.
-     - CI's run time and the CPU times of ``make cpu-time``, recorded in the README.
+     - CI's run time and the CPU time of the whole core per simulated microsecond, recorded in the README.
