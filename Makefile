@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 CONFIG := signoff/hoot.toml
 
-.PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp clean
+.PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp rings-limit crossings clean
 
 all: netlists cosim
 
@@ -38,12 +38,28 @@ sim-tt: all
 # Recorded runs, outside CI
 skew: all
 	signoff sim $(CONFIG) convert --corner tt --at skew=-40n,40n
+	signoff sim $(CONFIG) convert --corner ss_cold --at skew=-40n,40n
 
 cpu-time: all
 	python3 scripts/cpu_time.py $(CONFIG) convert 14.05 tt ss_cold
 
+# The four corners run side by side, one thread each.
 ramp: all
-	python3 scripts/cpu_time.py records/hoot_records.toml ramp 52.05 tt
+	signoff sim records/hoot_records.toml ramp
+
+rings-limit: all
+	signoff sim records/hoot_records.toml rings_limit --samples 0
+
+# Each block's shortest bench at the crossings of the ranges
+CROSSINGS := ff_hot_low ss_cold_bcs ff_hot_wcs
+crossings: all
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in ring_noise rings startup convert; do \
+	    signoff sim records/hoot_crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 tests/cases/ramp100.txt: scripts/make_ramp.py
 	python3 scripts/make_ramp.py $@

@@ -6,27 +6,27 @@ HOOT ring noise
 vsup vdd 0 {vdd}
 iref_src vdd iref dc 10u ac 1
 rref vdd iref 1meg
-xbias iref vbn1 vbp1 vbn2 vbp2 vdd 0 hoot_bias
+xbias iref vdd vbn1 vbp1 vbn2 vbp2 vdd 0 hoot_bias
 
 * hold the state lines in the fast state
 vtie_low low_src 0 0
 rtie_low low_src low 1k
 rtie_high vdd high 1k
-xdrive low low low fast fast_b vdd 0 hoot_drive
+xdrive low low low vdd fast fast_b hold hold_b vdd 0 hoot_drive
 
 * hold a rising edge at mid-swing, next output still high
-xprev_r high in_r vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xdut_r in_r node_r vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xnext_r node_r next_r vbn1 vbp1 fast fast_b vdd 0 hoot_stage
+xprev_r high in_r vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xdut_r in_r node_r vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xnext_r node_r next_r vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 vnode_r node_r 0 dc {vdd/2} ac 0
 vnext_r next_r 0 {vdd}
 * ring node wire, estimated
 cw_r node_r 0 2f
 
 * hold a falling edge at mid-swing
-xprev_f low in_f vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xdut_f in_f node_f vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xnext_f node_f next_f vbn1 vbp1 fast fast_b vdd 0 hoot_stage
+xprev_f low in_f vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xdut_f in_f node_f vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xnext_f node_f next_f vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 vnode_f node_f 0 dc {vdd/2} ac 0
 vnext_f next_f 0 0
 * ring node wire, estimated
@@ -38,40 +38,40 @@ hsense_f sense_f 0 vnode_f 1
 
 * Draw one ring's stages twice, once for each edge, so that each sum covers 17 starving devices.
 * The doubled gate load moves only the lines' pole, which stays far above 20 kHz.
-xload_n0 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n1 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n2 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n3 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n4 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n5 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n6 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n7 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n8 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n9 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n10 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n11 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n12 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n13 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n14 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n15 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_n16 high load_n vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p0 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p1 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p2 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p3 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p4 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p5 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p6 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p7 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p8 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p9 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p10 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p11 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p12 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p13 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p14 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p15 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
-xload_p16 low load_p vbn1 vbp1 fast fast_b vdd 0 hoot_stage
+xload_n0 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n1 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n2 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n3 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n4 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n5 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n6 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n7 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n8 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n9 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n10 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n11 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n12 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n13 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n14 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n15 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_n16 high load_n vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p0 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p1 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p2 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p3 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p4 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p5 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p6 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p7 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p8 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p9 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p10 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p11 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p12 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p13 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p14 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p15 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
+xload_p16 low load_p vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 vload_n load_n 0 {vdd/2}
 vload_p load_p 0 {vdd/2}
 

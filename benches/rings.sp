@@ -6,7 +6,7 @@ iref_src vdd iref 10u
 rref vdd iref 1meg
 
 * core in tester mode, ring states forced
-xcore vdd 0 iref tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
+xcore vdd 0 iref vdd tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
 vtest test_src 0 {vdd}
 rtest test_src test 1k
 vtin tin_src 0 0
@@ -20,13 +20,6 @@ rforce1 force1_src force1 1k
 vforce2 force2_src 0 pwl(0 0 580n 0 580.2n {vdd})
 rforce2 force2_src force2 1k
 
-* inverter-limited pair: starving sources bypassed, both legs on
-* The pair stops after its window, to save time steps. Neither ring is held off at the operating point,
-* because an unbiased ring leaves floating nodes that make the operating point fail at ss_cold.
-vinv_bn inv_bn_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-rinv_bn inv_bn_src inv_bn 1k
-xinv inv_bn 0 vdd 0 inv_r1 inv_bn 0 vdd 0 inv_r2 vdd 0 hoot_rings
-
 * start each ring with one edge at stage 0
 * Every ring node is set: with one node held, the core's operating point fails at ss_cold.
 .ic v(xcore.xrings.xring1.n0)=0 v(xcore.xrings.xring1.n1)={vdd} v(xcore.xrings.xring1.n2)=0 v(xcore.xrings.xring1.n3)={vdd} v(xcore.xrings.xring1.n4)=0 v(xcore.xrings.xring1.n5)={vdd}
@@ -35,12 +28,9 @@ xinv inv_bn 0 vdd 0 inv_r1 inv_bn 0 vdd 0 inv_r2 vdd 0 hoot_rings
 .ic v(xcore.xrings.xring2.n0)=0 v(xcore.xrings.xring2.n1)={vdd} v(xcore.xrings.xring2.n2)=0 v(xcore.xrings.xring2.n3)={vdd} v(xcore.xrings.xring2.n4)=0 v(xcore.xrings.xring2.n5)={vdd}
 + v(xcore.xrings.xring2.n6)=0 v(xcore.xrings.xring2.n7)={vdd} v(xcore.xrings.xring2.n8)=0 v(xcore.xrings.xring2.n9)={vdd} v(xcore.xrings.xring2.n10)=0 v(xcore.xrings.xring2.n11)={vdd}
 + v(xcore.xrings.xring2.n12)=0 v(xcore.xrings.xring2.n13)={vdd} v(xcore.xrings.xring2.n14)=0 v(xcore.xrings.xring2.n15)={vdd} v(xcore.xrings.xring2.n16)=0
-.ic v(xinv.xring1.n0)=0 v(xinv.xring1.n1)={vdd} v(xinv.xring1.n2)=0 v(xinv.xring1.n3)={vdd} v(xinv.xring1.n4)=0 v(xinv.xring1.n5)={vdd}
-+ v(xinv.xring1.n6)=0 v(xinv.xring1.n7)={vdd} v(xinv.xring1.n8)=0 v(xinv.xring1.n9)={vdd} v(xinv.xring1.n10)=0 v(xinv.xring1.n11)={vdd}
-+ v(xinv.xring1.n12)=0 v(xinv.xring1.n13)={vdd} v(xinv.xring1.n14)=0 v(xinv.xring1.n15)={vdd} v(xinv.xring1.n16)=0
-.ic v(xinv.xring2.n0)=0 v(xinv.xring2.n1)={vdd} v(xinv.xring2.n2)=0 v(xinv.xring2.n3)={vdd} v(xinv.xring2.n4)=0 v(xinv.xring2.n5)={vdd}
-+ v(xinv.xring2.n6)=0 v(xinv.xring2.n7)={vdd} v(xinv.xring2.n8)=0 v(xinv.xring2.n9)={vdd} v(xinv.xring2.n10)=0 v(xinv.xring2.n11)={vdd}
-+ v(xinv.xring2.n12)=0 v(xinv.xring2.n13)={vdd} v(xinv.xring2.n14)=0 v(xinv.xring2.n15)={vdd} v(xinv.xring2.n16)=0
+
+* frequency option set: reltol 1e-4 from the header, trap as in the long benches
+.option method=trap
 
 .tran 1n 1160n
 
@@ -60,28 +50,16 @@ xinv inv_bn 0 vdd 0 inv_r1 inv_bn 0 vdd 0 inv_r2 vdd 0 hoot_rings
 .meas tran s2b when v(r2)='vdd/2' rise=2 from=660n
 .meas tran s2z when v(r2)='vdd/2' rise=last from=660n to=1160n
 
-* inverter-limited pair
-.meas tran i1a when v(inv_r1)='vdd/2' rise=1 from=30n
-.meas tran i1b when v(inv_r1)='vdd/2' rise=2 from=30n
-.meas tran i1z when v(inv_r1)='vdd/2' rise=last from=30n to=190n
-.meas tran i2a when v(inv_r2)='vdd/2' rise=1 from=30n
-.meas tran i2b when v(inv_r2)='vdd/2' rise=2 from=30n
-.meas tran i2z when v(inv_r2)='vdd/2' rise=last from=30n to=190n
-
 * frequencies over whole periods between the first and last edge
 .meas tran f_slow1_mhz param='floor((s1z-s1a)/(s1b-s1a)+0.5)/(s1z-s1a)/1e6'
 .meas tran f_fast1_mhz param='floor((f1z-f1a)/(f1b-f1a)+0.5)/(f1z-f1a)/1e6'
 .meas tran f_slow2_mhz param='floor((s2z-s2a)/(s2b-s2a)+0.5)/(s2z-s2a)/1e6'
 .meas tran f_fast2_mhz param='floor((f2z-f2a)/(f2b-f2a)+0.5)/(f2z-f2a)/1e6'
-.meas tran f_inv1_mhz param='floor((i1z-i1a)/(i1b-i1a)+0.5)/(i1z-i1a)/1e6'
-.meas tran f_inv2_mhz param='floor((i2z-i2a)/(i2b-i2a)+0.5)/(i2z-i2a)/1e6'
 
 * figures
 .meas tran f_min_mhz param='min(min(f_slow1_mhz, f_slow2_mhz), min(f_fast1_mhz, f_fast2_mhz))'
 .meas tran ratio_min param='min(f_fast1_mhz/f_slow1_mhz, f_fast2_mhz/f_slow2_mhz)'
-.meas tran f_inv_mhz param='min(f_inv1_mhz, f_inv2_mhz)'
-.meas tran inv_margin param='f_inv_mhz/max(f_fast1_mhz, f_fast2_mhz)'
 
-.save v(r1) v(r2) v(inv_r1) v(inv_r2)
+.save v(r1) v(r2)
 
 .end

@@ -6,7 +6,7 @@ iref_src vdd iref 10u
 rref vdd iref 1meg
 
 * core in normal mode, input and clock low
-xcore vdd 0 iref tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
+xcore vdd 0 iref vdd tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
 vlow low 0 0
 rtest low test 1k
 rtin low tin 1k

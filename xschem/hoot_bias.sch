@@ -62,3 +62,4 @@ C {opin.sym} 1300 -240 0 0 {name=p4 lab=vbn2}
 C {opin.sym} 1300 -210 0 0 {name=p5 lab=vbp2}
 C {iopin.sym} -300 -360 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -330 0 0 {name=p7 lab=vss}
+C {ipin.sym} -300 -270 0 0 {name=p8 lab=en}

@@ -127,3 +127,27 @@ C {opin.sym} 2100 -300 0 0 {name=p4 lab=fast}
 C {opin.sym} 2100 -270 0 0 {name=p5 lab=fast_b}
 C {iopin.sym} -200 -210 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p7 lab=vss}
+T {hold lines, near minimum: static while the ring runs, nine small gates each} 2400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 2380 -300 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 2420 -270 0 0 {name=l91 lab=hold}
+C {lab_pin.sym} 2420 -300 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 0 {name=l93 lab=hold}
+C {lab_pin.sym} 2380 -100 0 0 {name=l94 lab=en}
+C {lab_pin.sym} 2420 -70 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 2420 -100 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -330 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 2680 -300 0 0 {name=l98 lab=hold}
+C {lab_pin.sym} 2720 -270 0 0 {name=l99 lab=hold_b}
+C {lab_pin.sym} 2720 -300 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -130 0 0 {name=l101 lab=hold_b}
+C {lab_pin.sym} 2680 -100 0 0 {name=l102 lab=hold}
+C {lab_pin.sym} 2720 -70 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 2720 -100 0 0 {name=l104 lab=vss}
+C {ipin.sym} -200 -150 0 0 {name=p8 lab=en}
+C {opin.sym} 2100 -240 0 0 {name=p9 lab=hold}
+C {opin.sym} 2100 -210 0 0 {name=p10 lab=hold_b}

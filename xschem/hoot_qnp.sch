@@ -209,3 +209,15 @@ C {ipin.sym} -200 -270 0 0 {name=p2 lab=tin_b}
 C {opin.sym} 2200 -300 0 0 {name=p3 lab=tin2}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -210 0 0 {name=p5 lab=vss}
+T {clear while en is low: r1 is stopped, so q2_b would float; 0.5u overrides the L=1u keeper} 2400 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 2380 -300 0 0 {name=l154 lab=en}
+C {lab_pin.sym} 2420 -270 0 0 {name=l155 lab=q1_b}
+C {lab_pin.sym} 2420 -300 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 2380 -100 0 0 {name=l158 lab=en}
+C {lab_pin.sym} 2420 -70 0 0 {name=l159 lab=q2_b}
+C {lab_pin.sym} 2420 -100 0 0 {name=l160 lab=vdd}
+C {ipin.sym} -200 -180 0 0 {name=p6 lab=en}

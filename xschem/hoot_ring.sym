@@ -22,6 +22,8 @@ B 5 -82.5 -32.5 -77.5 -27.5 {name=vbn dir=in}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=vbp dir=in}
 B 5 -82.5 7.5 -77.5 12.5 {name=fast dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=fast_b dir=in}
+B 5 77.5 -32.5 82.5 -27.5 {name=hold dir=in}
+B 5 77.5 27.5 82.5 32.5 {name=hold_b dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=tap dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}

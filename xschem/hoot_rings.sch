@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {matched pair: stages of the two rings interleave in one row in layout} 0 -200 0 0 0.2 0.2 {}
-T {row-end dummies, tied off: fast legs off, input low} -500 120 0 0 0.2 0.2 {}
+T {matched pair: two rows of 17 stages with a grounded shield between them in layout} 0 -200 0 0 0.2 0.2 {}
+T {row-end dummies, tied off: fast legs off, input low, hold devices off} -500 120 0 0 0.2 0.2 {}
 C {hoot_stage.sym} -400 0 0 0 {name=dummy1 spiceprefix=X}
 C {lab_pin.sym} -480 0 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=dummy1_out}
@@ -52,3 +52,15 @@ C {ipin.sym} -300 -310 0 0 {name=p9 lab=fast2_b}
 C {opin.sym} 1100 -370 0 0 {name=p10 lab=r2}
 C {iopin.sym} -500 -460 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -500 -430 0 0 {name=p12 lab=vss}
+C {lab_pin.sym} -320 -20 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} -320 20 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 1080 -20 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 1080 20 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 280 -30 0 0 {name=l35 lab=hold1}
+C {lab_pin.sym} 280 30 0 0 {name=l36 lab=hold1_b}
+C {lab_pin.sym} 680 -30 0 0 {name=l37 lab=hold2}
+C {lab_pin.sym} 680 30 0 0 {name=l38 lab=hold2_b}
+C {ipin.sym} -500 -280 0 0 {name=p13 lab=hold1}
+C {ipin.sym} -500 -250 0 0 {name=p14 lab=hold1_b}
+C {ipin.sym} -300 -280 0 0 {name=p15 lab=hold2}
+C {ipin.sym} -300 -250 0 0 {name=p16 lab=hold2_b}

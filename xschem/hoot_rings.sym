@@ -27,11 +27,15 @@ B 5 -102.5 -102.5 -97.5 -97.5 {name=vbn1 dir=in}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vbp1 dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=fast1 dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=fast1_b dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=hold1 dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=hold1_b dir=in}
 B 5 97.5 -72.5 102.5 -67.5 {name=r1 dir=out}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbn2 dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbp2 dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=fast2 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=fast2_b dir=in}
+B 5 97.5 17.5 102.5 22.5 {name=hold2 dir=in}
+B 5 97.5 37.5 102.5 42.5 {name=hold2_b dir=in}
 B 5 97.5 67.5 102.5 72.5 {name=r2 dir=out}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}

@@ -8,6 +8,17 @@ T {inverter L=0.5u: 4x minimum for low jitter, W for 52 fF a ring node with its 
 T {base legs, always on: long L for low flicker and matching, Vov near 0.25 V} -300 390 0 0 0.2 0.2 {}
 T {extra legs 0.55x base: fast/slow 1.64 at tt, 1.55 at ss_cold} 360 390 0 0 0.2 0.2 {}
 T {switches at minimum L, off the bias lines} 360 -60 0 0 0.2 0.2 {}
+T {hold devices: set the stopped ring's pattern while en is low, small against the node's 50 fF} 660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -180 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 680 -150 0 0 {name=l34 lab=set_b}
+C {lab_pin.sym} 720 -120 0 0 {name=l35 lab=out}
+C {lab_pin.sym} 720 -150 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 120 0 0 {name=l37 lab=out}
+C {lab_pin.sym} 680 150 0 0 {name=l38 lab=clr}
+C {lab_pin.sym} 720 180 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 720 150 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M6 l=1u w=7.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
@@ -54,5 +65,7 @@ C {ipin.sym} -300 -470 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -300 -440 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -300 -410 0 0 {name=p5 lab=fast}
 C {ipin.sym} -300 -380 0 0 {name=p6 lab=fast_b}
+C {ipin.sym} -300 -350 0 0 {name=p9 lab=clr}
+C {ipin.sym} -300 -320 0 0 {name=p10 lab=set_b}
 C {iopin.sym} -300 -560 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -530 0 0 {name=p8 lab=vss}
