@@ -8,7 +8,7 @@ CONFIG := signoff/hoot.toml
 
 .PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp rings-limit crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Install the test runner on a fresh machine
 setup:
@@ -29,7 +30,7 @@ setup:
 test: test-measure test-logic test-cosim
 
 test-measure: setup
-	python3 -m pytest -v tests/test_measure.py
+	python3 -m pytest -v tests/test_measure.py tests/test_startup.py
 
 # Main bench at the typical corner
 sim-tt: all

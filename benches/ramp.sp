@@ -35,9 +35,9 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 
 * long-bench option set
 * XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
-* time steps of the core. Gear at these tolerances collapsed its time step on a ring
-* edge next to a bridge event, so the long benches integrate with trap.
-.option method=trap reltol=1e-3 xtrtol=7
+* time steps of the core. Gear stays: trap rings on the logic's input nodes and
+* stopped with "Timestep too small" in more of the long runs.
+.option method=gear reltol=1e-3 xtrtol=7
 .control
 set num_threads=1
 save v(r1) v(r2) v(tin2) v(tin_b) v(ck_b)

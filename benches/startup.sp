@@ -1,36 +1,156 @@
-* HOOT start-up: supply ramp to the first full-swing cycle of both rings
+* HOOT start-up and power-down from the enable
 
-* supply ramp and reference
-vsup vdd 0 pwl(0 0 100n {vdd})
-iref_src vdd iref 10u
-rref vdd iref 1meg
+.param tramp=100n
+.param ten={tramp+100n}
 
-* core in normal mode, input and clock low
-xcore vdd 0 iref vdd tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
+* supply ramp and enable
+* en is the lower of two paths. The scheduled path rises 100 ns after the ramp and again at
+* each restart after a power-down, 2 us after the first rise and then every 1.7 us. The
+* drop path is stepped from the control block at a ring phase found there, which leaves
+* the step without a breakpoint. Restarts stepped that way after the long time steps of a
+* power-down stopped the run with "Timestep too small" twice, so they are scheduled.
+.param trestart={ten+2u}
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vsched sched 0 pwl(0 0 {ten} 0 {ten+200p} {vdd}
++ {trestart-100n} {vdd} {trestart-99.8n} 0 {trestart} 0 {trestart+200p} {vdd}
++ {trestart+1.6u} {vdd} {trestart+1.6002u} 0 {trestart+1.7u} 0 {trestart+1.7002u} {vdd}
++ {trestart+3.3u} {vdd} {trestart+3.3002u} 0 {trestart+3.4u} 0 {trestart+3.4002u} {vdd})
+vdrop drop 0 pwl(0 {vdd} 1 {vdd})
+rsched sched sched_rc 5k
+csched sched_rc 0 100f
+rdrop drop drop_rc 5k
+cdrop drop_rc 0 100f
+ben en 0 v=min(v(sched_rc), v(drop_rc))
+
+* reference from its own supply, so that vsup carries the core's current alone
+vref vref 0 pwl(0 0 {tramp} {vdd})
+iref_src vref iref 10u
+rref vref iref 1meg
+
+* core in tester mode with both rings forced fast
+* A three-edge start then runs near 87 MHz in both rings. In normal mode with tin low the
+* propagator holds ring 2 slow, where three edges would run near 52 MHz.
+xcore vdd 0 iref en tin ck test force1 force2 r1 r2 tin2 tin_b ck_b hoot_core
+vtest test_src 0 pwl(0 0 {tramp} {vdd})
+rtest test_src test 1k
 vlow low 0 0
-rtest low test 1k
 rtin low tin 1k
 rck low ck 1k
 rforce1 low force1 1k
 rforce2 low force2 1k
 
-.tran 1n 1250n uic
+* long-bench option set
+.option method=trap reltol=1e-3 xtrtol=7
 
-* first full-swing cycle: the second rise above 90% after the ramp or the first fall below 10%, whichever is later
-.meas tran r1_low when v(r1)='0.1*vdd' fall=1 from=100n
-.meas tran r1_full when v(r1)='0.9*vdd' rise=2 from=100n
-.meas tran r2_low when v(r2)='0.1*vdd' fall=1 from=100n
-.meas tran r2_full when v(r2)='0.9*vdd' rise=2 from=100n
-.meas tran start_ns param='(max(max(r1_full, r1_low), max(r2_full, r2_low)) - 100n)*1e9'
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 
-* frequency over three periods after the first full-swing cycle
-.meas tran a1 when v(r1)='vdd/2' rise=3 from=100n
-.meas tran b1 when v(r1)='vdd/2' rise=6 from=100n
-.meas tran a2 when v(r2)='vdd/2' rise=3 from=100n
-.meas tran b2 when v(r2)='vdd/2' rise=6 from=100n
-.meas tran start_f1_mhz param='3/(b1-a1)/1e6'
-.meas tran start_f2_mhz param='3/(b2-a2)/1e6'
+* fast ramp to 1 us after en, steps capped at 0.25 ns
+* The cap holds the numerical scatter of one ring period near 0.02%. The 0.6 ns steps
+* that these tolerances choose alone scatter it by 0.3 to 0.5%, too much for 0.1% settling.
+save v(en) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16)
+tran 0.25n 1.2u uic
 
-.save v(r1) v(r2)
+* waveforms for scripts/startup_check.py, which prints the figures
+wrdata startup_fast.dat v(en) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16)
+
+* slow ramp, en rising at 10.1 us, first drop armed 600 ns later
+alterparam tramp=10u
+reset
+save v(vdd) v(en) i(vsup) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16) v(xcore.xrings.xring1.n8)
+stop when time gt 10.7u
+tran 20n 20u uic
+let last = length(time) - 1
+let live = time[last] gt 10.7u and time[last - 1] le 10.7u
+let level = v(vdd)[last]
+let low = 0.3*level
+let mid = 0.5*level
+let high = 0.7*level
+
+* drop en at four ring-1 phases: n16 rising through mid-rail, then n8 rising, n16 falling, n8 falling
+* A node must first leave its rail, so that the drop lands on a crossing. The drop path is
+* raised again 50 ns before the scheduled restart (12.1 us, then every 1.7 us), and the next
+* drop waits until r1 has risen and fallen after it. Each stop is set only while its
+* condition is false and is checked after the resume, because a run that ends or aborts
+* returns too, and a further resume would start it again. The checks allow 1 ns because
+* a stop time is substituted with six digits.
+let drops = 0
+foreach sense 1 -1
+  foreach node n16 n8
+    let wave = $sense*(mid - v(xcore.xrings.xring1.$node)) - 0.2*level
+    if live gt 0 and wave[last] le 0
+      delete all
+      if $sense gt 0
+        stop when v(xcore.xrings.xring1.$node) lt $&low
+      else
+        stop when v(xcore.xrings.xring1.$node) gt $&high
+      end
+      resume
+      let last = length(time) - 1
+      let wave = $sense*(mid - v(xcore.xrings.xring1.$node)) - 0.2*level
+      let live = wave[last] gt 0 and wave[last - 1] le 0
+    end
+    if live gt 0
+      delete all
+      if $sense gt 0
+        stop when v(xcore.xrings.xring1.$node) gt $&mid
+      else
+        stop when v(xcore.xrings.xring1.$node) lt $&mid
+      end
+      resume
+      let last = length(time) - 1
+      let wave = $sense*(v(xcore.xrings.xring1.$node) - mid)
+      let live = wave[last] gt 0 and wave[last - 1] le 0
+    end
+    if live gt 0
+      alter @vdrop[pwl] = [ 0 0 1 0 ]
+      let drops = drops + 1
+      let restart = 12.1u + (drops - 1)*1.7u
+      let read = time[last] + 1.05u
+      let live = read lt restart - 50n
+    end
+    if drops lt 4
+      if live gt 0
+        let release = restart - 50n
+        delete all
+        stop when time gt $&release
+        resume
+        let last = length(time) - 1
+        let live = time[last] gt release - 1n and time[last - 1] le release + 1n
+      end
+      if live gt 0
+        alter @vdrop[pwl] = [ 0 $&level 1 $&level ]
+        delete all
+        stop when v(r1) gt $&high
+        resume
+        let last = length(time) - 1
+        let live = v(r1)[last] gt high and v(r1)[last - 1] le high
+      end
+      if live gt 0
+        delete all
+        stop when v(r1) lt $&low
+        resume
+        let last = length(time) - 1
+        let live = v(r1)[last] lt low and v(r1)[last - 1] ge low
+      end
+    else
+      if live gt 0
+        delete all
+        stop when time gt $&read
+        resume
+        let last = length(time) - 1
+        let live = time[last] gt read - 1n and time[last - 1] le read + 1n
+      end
+    end
+  end
+end
+if live eq 0
+  echo startup: the slow run stopped after $&drops drops
+end
+wrdata startup_slow.dat v(en) i(vsup) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16)
+rusage all
+.endc
 
 .end

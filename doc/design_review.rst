@@ -94,7 +94,7 @@ A second review of the plan found four more cases by reading it. Each was checke
 Review of the first landing
 ---------------------------
 
-The converter on transistors at four corners was then reviewed with its benches rerun in parts, and the plan was changed. This review repeats finding 9, which it fixes with the core input ``en``, and continues at 13. Its fixes belong to the next stage of the design (corners, mismatch and the drawn pair), so most rows are still open.
+The converter on transistors at four corners was then reviewed with its benches rerun in parts, and the plan was changed. This review repeats finding 9, which it fixes with the core input ``en``, and continues at 13.
 
 .. list-table::
    :header-rows: 1
@@ -108,28 +108,28 @@ The converter on transistors at four corners was then reviewed with its benches 
    * - 9
      - The rings have no reset, so nothing keeps them from starting with three travelling edges.
      - high
-     - Core input ``en``, low holds each ring in a state from which it starts with one edge and powers the core down.
-     - Rows ``start_one_edge_ring1`` and ``start_one_edge_ring2`` at every corner. ``en`` and the runs over mismatch are open in ``signoff/pending`` (``review_three_edge_reset``).
+     - Core input ``en``. While it is low, a small hold device on every ring node sets the even nodes low and the odd nodes high, so each ring rests with its one edge at stage 0 and restarts from there.
+     - Rows ``start_one_edge_ring1`` and ``start_one_edge_ring2`` at every corner, and ``start_one_edge_ring1_mismatch`` and ``start_one_edge_ring2_mismatch`` over 10 mismatch samples, from the rise of ``en`` after a fast and a slow supply ramp (``startup``).
    * - 13
      - ``rings`` costs 11 CPU minutes a run because it also simulates the inverter-limited pair at reltol 1e-4, and the long benches use gear, where trapezoidal integration gave the same edge times for 42 instead of 73 CPU seconds per simulated microsecond in the review's runs.
      - high
-     - The inverter-limited pair in its own bench, trapezoidal integration and one measured option set for the long benches.
-     - Open in ``signoff/pending`` (``review_simulator_options``). Each bench's CPU time and CI's run time are recorded in the README.
+     - The inverter-limited pair in its own bench (``rings_limit``, outside CI), trapezoidal integration and one measured option set for the long benches (``doc/notes/simulator-options.md``).
+     - Each bench's CPU time and CI's run time, recorded in the README.
    * - 14
      - ``ring_noise`` scales every corner by a fixed 29 MHz and evaluates the fast state only.
      - medium
      - Both states, each at the ring's own frequency at that corner, and the worse printed as ``rj_pct``.
-     - Rows ``jitter`` and ``jitter_stretch``. The second state is open in ``signoff/pending`` (``review_jitter_both_states``).
+     - Rows ``jitter`` and ``jitter_stretch``. ``ring_noise`` prints both states.
    * - 15
      - ``bias_noise_ppm`` is 41.6 ppm in the fast state at ``tt``, above the budget, and it is the largest term of the SNDR budget.
      - high
      - A budget of 30 ppm in both states at every corner, met with larger mirror area.
-     - ``ring_noise``. Open in ``signoff/pending`` (``review_bias_noise``).
+     - ``ring_noise`` prints both states at every corner.
    * - 16
      - The ``convert`` run with ``tin`` 40 ns late stopped with "Timestep too small", and ``agree`` will run 208 us of the same core in every CI run.
      - medium
      - Find the cause, and run the long benches' options through the late-skew case and the ramp at every corner before they are fixed.
-     - ``make skew`` and ``make ramp``, recorded in the README. Open in ``signoff/pending`` (``review_timestep``).
+     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README with trapezoidal integration.
    * - 17
      - Over the ramp, changing time steps make the transistor rings drift about 0.3 cycle from a free-running model, which brings back the 2-count ``D2`` misses of finding 7.
      - high
@@ -139,12 +139,12 @@ The converter on transistors at four corners was then reviewed with its benches 
      - After ``en`` rises only the mirrored 10 uA charges the PMOS lines, so start-up at ``ss_cold`` grows close to the 1000 ns row.
      - medium
      - A start-up boost in ``hoot_bias``, and ``startup`` prints when each ring has settled to 0.1%.
-     - Row ``startup``. The boost and the settling time are open in ``signoff/pending`` (``review_startup_boost``).
+     - Row ``startup`` at every corner. ``startup`` prints each ring's settling time to 0.1% from the rise of ``en``.
    * - 19
      - A ring stopped by ``en`` can rest with its last node mid-rail, so the tap buffer conducts and the propagator's dynamic nodes float.
      - medium
-     - ``en`` gates the first stage of each tap buffer and joins the propagator's clear.
-     - Open in ``signoff/pending`` (``review_power_down``) until ``startup`` drops ``en`` at several ring phases.
+     - The hold devices of finding 9 pull the last ring node to the rail, so each tap buffer's output is held low, and ``en`` low pulls both of the propagator's dynamic outputs high (``tin2`` low).
+     - ``startup`` drops ``en`` at several ring phases, one with ``n16`` mid-swing, and prints the supply current 1 us later.
    * - 20
      - The CPU budgets used the lightly loaded rate of 73 s per simulated microsecond, where CI measured 90.
      - medium

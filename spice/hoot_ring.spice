@@ -26,27 +26,4 @@ xs16 n15 n16 vbn vbp fast fast_b hold vdd vdd vss hoot_stage
 * tap buffer
 xtap n16 tap vdd vss hoot_buf
 
-* estimated wire load, ring nodes
-cw0 n0 vss 2f
-cw1 n1 vss 2f
-cw2 n2 vss 2f
-cw3 n3 vss 2f
-cw4 n4 vss 2f
-cw5 n5 vss 2f
-cw6 n6 vss 2f
-cw7 n7 vss 2f
-cw8 n8 vss 2f
-cw9 n9 vss 2f
-cw10 n10 vss 2f
-cw11 n11 vss 2f
-cw12 n12 vss 2f
-cw13 n13 vss 2f
-cw14 n14 vss 2f
-cw15 n15 vss 2f
-cw16 n16 vss 2f
-
-* estimated wire load, state lines along 17 stages
-cw_fast fast vss 20f
-cw_fast_b fast_b vss 20f
-
 .ends hoot_ring
