@@ -1,5 +1,8 @@
 HOOT convert bench
 * staircase of high times with 5 ns and 20 ns steps after a 1 us preamble
+
+* analog core, hand-written above the leaf cells
+.include "$ROOT/spice/hoot_core.spice"
 .param tr=200p skew=0
 
 * supply ramp and reference

@@ -1,5 +1,8 @@
 HOOT ramp run
 * 100 periods of a pulse-width ramp from 5 ns to 250 ns after two warm-up periods
+
+* analog core, hand-written above the leaf cells
+.include "$ROOT/spice/hoot_core.spice"
 .param tr=200p
 
 * supply ramp and reference

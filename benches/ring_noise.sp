@@ -43,8 +43,6 @@ xdut_r in_r node_r vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 xnext_r node_r next_r vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 vnode_r node_r 0 dc {vdd/2} ac 0
 vnext_r next_r 0 {vdd}
-* ring node wire, estimated
-cw_r node_r 0 2f
 
 * hold a falling edge at mid-swing
 xprev_f low in_f vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
@@ -52,8 +50,6 @@ xdut_f in_f node_f vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 xnext_f node_f next_f vbn1 vbp1 fast fast_b 0 vdd vdd 0 hoot_stage
 vnode_f node_f 0 dc {vdd/2} ac 0
 vnext_f next_f 0 0
-* ring node wire, estimated
-cw_f node_f 0 2f
 
 * sense the edge currents as voltages
 hsense_r sense_r 0 vnode_r 1

@@ -1,5 +1,8 @@
 * HOOT rings: frequencies of both rings in both states
 
+* analog core, hand-written above the leaf cells
+.include "$ROOT/spice/hoot_core.spice"
+
 * supply and reference
 vsup vdd 0 {vdd}
 iref_src vdd iref 10u
@@ -22,12 +25,13 @@ rforce2 force2_src force2 1k
 
 * start each ring with one edge at stage 0
 * Every ring node is set: with one node held, the core's operating point fails at ss_cold.
-.ic v(xcore.xrings.xring1.n0)=0 v(xcore.xrings.xring1.n1)={vdd} v(xcore.xrings.xring1.n2)=0 v(xcore.xrings.xring1.n3)={vdd} v(xcore.xrings.xring1.n4)=0 v(xcore.xrings.xring1.n5)={vdd}
-+ v(xcore.xrings.xring1.n6)=0 v(xcore.xrings.xring1.n7)={vdd} v(xcore.xrings.xring1.n8)=0 v(xcore.xrings.xring1.n9)={vdd} v(xcore.xrings.xring1.n10)=0 v(xcore.xrings.xring1.n11)={vdd}
-+ v(xcore.xrings.xring1.n12)=0 v(xcore.xrings.xring1.n13)={vdd} v(xcore.xrings.xring1.n14)=0 v(xcore.xrings.xring1.n15)={vdd} v(xcore.xrings.xring1.n16)=0
-.ic v(xcore.xrings.xring2.n0)=0 v(xcore.xrings.xring2.n1)={vdd} v(xcore.xrings.xring2.n2)=0 v(xcore.xrings.xring2.n3)={vdd} v(xcore.xrings.xring2.n4)=0 v(xcore.xrings.xring2.n5)={vdd}
-+ v(xcore.xrings.xring2.n6)=0 v(xcore.xrings.xring2.n7)={vdd} v(xcore.xrings.xring2.n8)=0 v(xcore.xrings.xring2.n9)={vdd} v(xcore.xrings.xring2.n10)=0 v(xcore.xrings.xring2.n11)={vdd}
-+ v(xcore.xrings.xring2.n12)=0 v(xcore.xrings.xring2.n13)={vdd} v(xcore.xrings.xring2.n14)=0 v(xcore.xrings.xring2.n15)={vdd} v(xcore.xrings.xring2.n16)=0
+* The drawn pair is extracted flat, so its nodes are named xring1_n0 and so on.
+.ic v(xcore.xrings.xring1_n0)=0 v(xcore.xrings.xring1_n1)={vdd} v(xcore.xrings.xring1_n2)=0 v(xcore.xrings.xring1_n3)={vdd} v(xcore.xrings.xring1_n4)=0 v(xcore.xrings.xring1_n5)={vdd}
++ v(xcore.xrings.xring1_n6)=0 v(xcore.xrings.xring1_n7)={vdd} v(xcore.xrings.xring1_n8)=0 v(xcore.xrings.xring1_n9)={vdd} v(xcore.xrings.xring1_n10)=0 v(xcore.xrings.xring1_n11)={vdd}
++ v(xcore.xrings.xring1_n12)=0 v(xcore.xrings.xring1_n13)={vdd} v(xcore.xrings.xring1_n14)=0 v(xcore.xrings.xring1_n15)={vdd} v(xcore.xrings.xring1_n16)=0
+.ic v(xcore.xrings.xring2_n0)=0 v(xcore.xrings.xring2_n1)={vdd} v(xcore.xrings.xring2_n2)=0 v(xcore.xrings.xring2_n3)={vdd} v(xcore.xrings.xring2_n4)=0 v(xcore.xrings.xring2_n5)={vdd}
++ v(xcore.xrings.xring2_n6)=0 v(xcore.xrings.xring2_n7)={vdd} v(xcore.xrings.xring2_n8)=0 v(xcore.xrings.xring2_n9)={vdd} v(xcore.xrings.xring2_n10)=0 v(xcore.xrings.xring2_n11)={vdd}
++ v(xcore.xrings.xring2_n12)=0 v(xcore.xrings.xring2_n13)={vdd} v(xcore.xrings.xring2_n14)=0 v(xcore.xrings.xring2_n15)={vdd} v(xcore.xrings.xring2_n16)=0
 
 * frequency option set: reltol 1e-4 from the header, trap as in the long benches
 .option method=trap

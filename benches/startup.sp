@@ -1,5 +1,8 @@
 * HOOT start-up and power-down from the enable
 
+* analog core, hand-written above the leaf cells
+.include "$ROOT/spice/hoot_core.spice"
+
 .param tramp=100n
 .param ten={tramp+100n}
 
@@ -9,7 +12,9 @@
 * drop path is stepped from the control block at a ring phase found there, which leaves
 * the step without a breakpoint. Restarts stepped that way after the long time steps of a
 * power-down stopped the run with "Timestep too small" twice, so they are scheduled.
-.param trestart={ten+2u}
+* The fast ramp's run ends before its first scheduled restart.
+.param tgap=10u
+.param trestart={ten+tgap}
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vsched sched 0 pwl(0 0 {ten} 0 {ten+200p} {vdd}
 + {trestart-100n} {vdd} {trestart-99.8n} 0 {trestart} 0 {trestart+200p} {vdd}
@@ -40,26 +45,28 @@ rforce1 low force1 1k
 rforce2 low force2 1k
 
 * long-bench option set
-.option method=trap reltol=1e-3 xtrtol=7
+.option method=gear reltol=1e-3 xtrtol=7
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* fast ramp to 1 us after en, steps capped at 0.25 ns
+* fast ramp to 3.5 us after en, steps capped at 0.25 ns
+* The bank's lines settle to 0.1% about 2.4 us after en rises.
 * The cap holds the numerical scatter of one ring period near 0.02%. The 0.6 ns steps
 * that these tolerances choose alone scatter it by 0.3 to 0.5%, too much for 0.1% settling.
-save v(en) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16)
-tran 0.25n 1.2u uic
+save v(en) v(r1) v(r2) v(xcore.xrings.xring1_n16) v(xcore.xrings.xring2_n16)
+tran 0.25n 3.7u uic
 
 * waveforms for scripts/startup_check.py, which prints the figures
-wrdata startup_fast.dat v(en) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16)
+wrdata startup_fast.dat v(en) v(r1) v(r2) v(xcore.xrings.xring1_n16) v(xcore.xrings.xring2_n16)
 
 * slow ramp, en rising at 10.1 us, first drop armed 600 ns later
 alterparam tramp=10u
+alterparam tgap=2u
 reset
-save v(vdd) v(en) i(vsup) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16) v(xcore.xrings.xring1.n8)
+save v(vdd) v(en) i(vsup) v(r1) v(r2) v(xcore.xrings.xring1_n16) v(xcore.xrings.xring2_n16) v(xcore.xrings.xring1_n8)
 stop when time gt 10.7u
 tran 20n 20u uic
 let last = length(time) - 1
@@ -79,29 +86,29 @@ let high = 0.7*level
 let drops = 0
 foreach sense 1 -1
   foreach node n16 n8
-    let wave = $sense*(mid - v(xcore.xrings.xring1.$node)) - 0.2*level
+    let wave = $sense*(mid - v(xcore.xrings.xring1_$node)) - 0.2*level
     if live gt 0 and wave[last] le 0
       delete all
       if $sense gt 0
-        stop when v(xcore.xrings.xring1.$node) lt $&low
+        stop when v(xcore.xrings.xring1_$node) lt $&low
       else
-        stop when v(xcore.xrings.xring1.$node) gt $&high
+        stop when v(xcore.xrings.xring1_$node) gt $&high
       end
       resume
       let last = length(time) - 1
-      let wave = $sense*(mid - v(xcore.xrings.xring1.$node)) - 0.2*level
+      let wave = $sense*(mid - v(xcore.xrings.xring1_$node)) - 0.2*level
       let live = wave[last] gt 0 and wave[last - 1] le 0
     end
     if live gt 0
       delete all
       if $sense gt 0
-        stop when v(xcore.xrings.xring1.$node) gt $&mid
+        stop when v(xcore.xrings.xring1_$node) gt $&mid
       else
-        stop when v(xcore.xrings.xring1.$node) lt $&mid
+        stop when v(xcore.xrings.xring1_$node) lt $&mid
       end
       resume
       let last = length(time) - 1
-      let wave = $sense*(v(xcore.xrings.xring1.$node) - mid)
+      let wave = $sense*(v(xcore.xrings.xring1_$node) - mid)
       let live = wave[last] gt 0 and wave[last - 1] le 0
     end
     if live gt 0
@@ -149,7 +156,7 @@ end
 if live eq 0
   echo startup: the slow run stopped after $&drops drops
 end
-wrdata startup_slow.dat v(en) i(vsup) v(r1) v(r2) v(xcore.xrings.xring1.n16) v(xcore.xrings.xring2.n16)
+wrdata startup_slow.dat v(en) i(vsup) v(r1) v(r2) v(xcore.xrings.xring1_n16) v(xcore.xrings.xring2_n16)
 rusage all
 .endc
 

@@ -1,5 +1,8 @@
 HOOT tester bench
 * tester mode with the 16-period hold, counts shifted out on sdo
+
+* analog core, hand-written above the leaf cells
+.include "$ROOT/spice/hoot_core.spice"
 .param tr=200p
 
 * supply ramp and reference

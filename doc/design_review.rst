@@ -113,7 +113,7 @@ The converter on transistors at four corners was then reviewed with its benches 
    * - 13
      - ``rings`` costs 11 CPU minutes a run because it also simulates the inverter-limited pair at reltol 1e-4, and the long benches use gear, where trapezoidal integration gave the same edge times for 42 instead of 73 CPU seconds per simulated microsecond in the review's runs.
      - high
-     - The inverter-limited pair in its own bench (``rings_limit``, outside CI), trapezoidal integration and one measured option set for the long benches (``doc/notes/simulator-options.md``).
+     - The inverter-limited pair in its own bench (``rings_limit``, outside CI), and one measured option set for the long benches (``doc/notes/simulator-options.md``). Trapezoidal integration was measured and dropped for the long benches, because it stopped more of them.
      - Each bench's CPU time and CI's run time, recorded in the README.
    * - 14
      - ``ring_noise`` scales every corner by a fixed 29 MHz and evaluates the fast state only.
@@ -124,12 +124,12 @@ The converter on transistors at four corners was then reviewed with its benches 
      - ``bias_noise_ppm`` is 41.6 ppm in the fast state at ``tt``, above the budget, and it is the largest term of the SNDR budget.
      - high
      - A budget of 30 ppm in both states at every corner, met with larger mirror area.
-     - ``ring_noise`` prints both states at every corner.
+     - ``ring_noise`` prints both states at every corner. The budget is not met yet (33 to 38 ppm), which ``signoff/pending`` lists as ``review_bias_noise``.
    * - 16
      - The ``convert`` run with ``tin`` 40 ns late stopped with "Timestep too small", and ``agree`` will run 208 us of the same core in every CI run.
      - medium
      - Find the cause, and run the long benches' options through the late-skew case and the ramp at every corner before they are fixed.
-     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README with trapezoidal integration.
+     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README. Trapezoidal integration stopped two of four ramps, so the long benches keep gear (``doc/notes/timestep-at-ring-edge.md``), and the risk stays listed as ``review_timestep``.
    * - 17
      - Over the ramp, changing time steps make the transistor rings drift about 0.3 cycle from a free-running model, which brings back the 2-count ``D2`` misses of finding 7.
      - high

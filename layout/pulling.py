@@ -9,11 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice"
 STAGES = 17
 
-# Supply resistance, Ohm: the first argument, else 5. With "separate" as the second
-# argument each ring gets its own bias bank, which leaves no path between the rings.
-SUPPLY_OHMS = float(sys.argv[1]) if len(sys.argv) > 1 else 5.0
-SEPARATE = len(sys.argv) > 2 and sys.argv[2] == "separate"
-OUT = "build/pulling/%gohm%s" % (SUPPLY_OHMS, "_separate" if SEPARATE else "")
+OUT = "build/pulling"
+
+# The pair as on chip: 5 Ohm in the supply and one bias bank. The control has an ideal
+# supply and a bank for each ring, which leaves no path between the rings, so its spread
+# is the floor of the measurement.
+SETUPS = {"pulled": (5.0, "shared"), "control": (0.0, "separate")}
 
 # Ring 2 starts about an eighth of a period apart, counted in stage delays (34 a period)
 PHASES = [0, 4, 8, 13, 17, 21, 26, 30]
@@ -25,7 +26,7 @@ DECK = """* HOOT ring pulling, ring 2 started {phase}/34 of a period ahead of ri
 .include {root}/build/extracted/hoot_rings.spice
 .include {root}/build/netlist/hoot_bias.spice
 .include {root}/build/netlist/hoot_drive.spice
-* At reltol 1e-4 ring 1's frequency moved by up to 500 ppm with where ring 2's edges put
+* At reltol 1e-4 ring 1's frequency moved by about 500 ppm with where ring 2's edges put
 * the time steps, even with nothing shared between the rings.
 .option method=gear reltol=1e-5
 .temp 27
@@ -87,14 +88,16 @@ def initial_conditions(ring, phase):
     return ".ic " + " ".join(values)
 
 
-# Write and run one deck, return ring 1's frequency and ring 2's phase behind it
-def run(phase):
-    folder = os.path.join(OUT, "phase%02d" % phase)
+# Write and run one deck, return ring 1's frequency
+def run(case):
+    setup, phase = case
+    ohms, bank = SETUPS[setup]
+    folder = os.path.join(OUT, setup, "phase%02d" % phase)
     os.makedirs(folder, exist_ok=True)
     ic = initial_conditions(1, 0) + "\n" + initial_conditions(2, phase)
     with open(os.path.join(folder, "run.sp"), "w") as deck:
-        deck.write(DECK.format(phase=phase, pdk=PDK, root=os.getcwd(), ohms=SUPPLY_OHMS, ic=ic,
-                               bias=SEPARATE_BIAS if SEPARATE else SHARED_BIAS))
+        deck.write(DECK.format(phase=phase, pdk=PDK, root=os.getcwd(), ohms=ohms, ic=ic,
+                               bias=SEPARATE_BIAS if bank == "separate" else SHARED_BIAS))
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write(SPICEINIT.format(pdk=PDK))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -105,23 +108,27 @@ def run(phase):
         sys.exit("pulling: phase %d failed, see %s/run.log" % (phase, folder))
     f1, f2 = float(values["f1_hz"]), float(values["f2_hz"])
     lag = ((float(values["a2"]) - float(values["a1"])) * f1) % 1.0
-    print("phase %2d/34: ring 2 %.3f of a period behind, f1 %.6f MHz, f2 %.6f MHz"
-          % (phase, lag, f1 / 1e6, f2 / 1e6), flush=True)
-    return lag, f1
+    print("%s, phase %2d/34: ring 2 %.3f of a period behind, f1 %.6f MHz, f2 %.6f MHz"
+          % (setup, phase, lag, f1 / 1e6, f2 / 1e6), flush=True)
+    return f1
 
 
-# Run the phases two at a time and report the spread of ring 1's frequency
+# Largest change of a frequency from the mean of the phases, ppm
+def spread(frequencies):
+    mean = sum(frequencies) / len(frequencies)
+    return max(abs(f - mean) for f in frequencies) / mean * 1e6
+
+
+# Run both setups over the phases, two runs at a time
 def main():
     if not os.path.exists("build/extracted/hoot_rings.spice"):
         sys.exit("pulling: build/extracted/hoot_rings.spice is missing (signoff extract)")
-    print("pulling: %d runs at tt, %g Ohm in the supply, %s bias bank"
-          % (len(PHASES), SUPPLY_OHMS, "separate" if SEPARATE else "shared"), flush=True)
+    print("pulling: %d runs at tt, both rings slow" % (len(SETUPS) * len(PHASES)), flush=True)
+    cases = [(setup, phase) for setup in SETUPS for phase in PHASES]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(run, PHASES))
-    frequencies = [f1 for _, f1 in results]
-    mean = sum(frequencies) / len(frequencies)
-    change = max(abs(f - mean) for f in frequencies) / mean * 1e6
-    print("pull_ppm = %.1f" % change)
+        results = dict(zip(cases, pool.map(run, cases)))
+    for setup, name in (("pulled", "pull_ppm"), ("control", "floor_ppm")):
+        print("%s = %.1f" % (name, spread([results[setup, phase] for phase in PHASES])))
 
 
 main()

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from hoot_measure import MeasureError, crossings, read_wrdata, value_at, worst
 
-RING_NODES = ("v(xcore.xrings.xring1.n16)", "v(xcore.xrings.xring2.n16)")
+RING_NODES = ("v(xcore.xrings.xring1_n16)", "v(xcore.xrings.xring2_n16)")
 TAPS = ("v(r1)", "v(r2)")
 LATE_WINDOW = 300e-9
 MIN_LATE_PERIODS = 4

@@ -79,8 +79,8 @@ def fast_waves(enable=200e-9, stop=1.5e-6, first_edge=400e-9):
         "v(en)": level_points([(0.0, 0.0), (enable, VDD)]),
         "v(r1)": ring,
         "v(r2)": ring,
-        "v(xcore.xrings.xring1.n16)": ring,
-        "v(xcore.xrings.xring2.n16)": ring,
+        "v(xcore.xrings.xring1_n16)": ring,
+        "v(xcore.xrings.xring2_n16)": ring,
     }
     return waves(signals, stop), edges
 
@@ -100,8 +100,8 @@ def slow_waves(drops, current_low=2e-6, current_high=60e-6):
         "i(vsup)": level_points(current_changes),
         "v(r1)": ring,
         "v(r2)": ring,
-        "v(xcore.xrings.xring1.n16)": ring,
-        "v(xcore.xrings.xring2.n16)": ring,
+        "v(xcore.xrings.xring1_n16)": ring,
+        "v(xcore.xrings.xring2_n16)": ring,
     }
     return waves(signals, stop, start=10e-6)
 

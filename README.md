@@ -19,37 +19,44 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads). No layout is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model. The first table was made by `signoff sim signoff/hoot.toml BENCH --corner tt` on commit a9ce53c.
+The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The model is not built yet, so no figure comes from the model. Each figure names the run that made it.
 
-| Figure | Limit | Typical (`tt`) | Bench |
-|---|---|---|---|
-| Samples that disagree with the waveforms (`bad_samples`) | 0 | 0 of 24 | `convert` |
-| Analog power | at most 150 uW | 114 uW | `convert` |
-| Smallest margin from a ring-domain write to the `ck_b` load | | 137 ns | `convert` |
-| Tester counts against frequency times window (16-period hold) | within 1 count | 0.36 counts | `tester` |
-| Ring frequency, slow / fast (tester counts over 8 us) | at least 12 MHz | 17.7 / 29.2 MHz | `tester` |
-| First-ring relative cycle jitter (`.noise` estimate, one stage) | at most 0.05% (stretch 0.03%) | 0.033% | `ring_noise` |
-| In-band relative current noise of a ring's bias (100 Hz to 20 kHz) | plan budget 30 ppm, either state | 41.6 ppm | `ring_noise` |
-| Start-up, ramp end to full swing of both rings | at most 1000 ns | 446 ns | `startup` |
+![The drawn ring pair](doc/hoot_rings.png)
 
-The second table comes from one run of `.ci/run` (`signoff run signoff/hoot.toml`) in a fresh clone of commit 0aea4d1, whose circuits equal those of a9ce53c. It covers the four corners of `signoff/hoot.limits.toml`.
+The drawn pair alone (`signoff run signoff/hoot_rings.toml`, extracted, bench `pair`) ends in `SIGNOFF PASS`: zero DRC errors, an LVS match of `hoot_rings` (368 devices) and `hoot_stage` (10 devices), and the lowest frequency at each corner below. `hoot_stage` covers 142 um2 and `hoot_rings` 5,266 um2. Each ring node carries 5.65 fF of wiring (15.0 fF on `n16`, which has the return wire), and about 70 to 74 fF in all at mid-swing at `tt`.
+
+| Figure | Limit | `tt` | `ss_cold` | `ff_hot` |
+|---|---|---|---|---|
+| Ring 1 slow / fast (MHz), extracted pair | | 19.18 / 31.16 | 19.81 / 30.49 | 16.15 / 26.75 |
+| Ring 2 slow / fast (MHz), extracted pair | | 19.14 / 31.22 | 19.78 / 30.54 | 16.11 / 26.81 |
+| Lowest frequency (`f_min_drawn`) | at least 12 MHz | 19.14 | 19.78 | 16.11 |
+| Fast over slow, lower ring | | 1.625 | 1.539 | 1.656 |
+
+`ring_noise` (`signoff sim signoff/hoot.toml ring_noise --corner X`, extracted stage, schematic bias bank, each state scaled by the ring's own frequency at the corner) gives the figures below. The run was made with 2 fF of estimated node wire on the stage, which the bench no longer adds.
 
 | Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
 |---|---|---|---|---|---|
-| Ring 1 slow / fast (MHz) | at least 12 | 18.0 / 29.5 | 19.3 / 29.9 | 20.0 / 30.8 | 14.9 / 24.9 |
-| Ring 2 slow / fast (MHz) | at least 12 | 17.9 / 29.7 | 19.2 / 30.0 | 19.9 / 30.8 | 14.8 / 25.0 |
-| Fast over slow, lower ring | at least 1.3 | 1.64 | 1.55 | 1.54 | 1.67 |
-| Inverter-limited frequency over fast state (`inv_margin`) | plan: at least 1.5 | 3.20 | 2.94 | 2.10 | 3.88 |
-| First-ring relative cycle jitter (%) | at most 0.05 | 0.033 | 0.029 | 0.031 | 0.037 |
-| Bias noise in band (ppm) | plan: 30 | 41.6 | 44.1 | 41.3 | 39.9 |
-| Start-up (ns) | at most 1000 | 446 | 444 | 476 | 450 |
-| Ring 1 / ring 2 after start (MHz) | project row: at most 60 | 19.6 / 13.8 | 20.6 / 14.8 | 19.9 / 14.6 | 16.7 / 11.8 |
-| `convert`: samples that disagree (`bad_samples`, of 24) | 0 | 0 | 0 | 0 | 0 |
-| `convert`: smallest write-to-load margin (ns) | | 137 | 147 | 149 | 118 |
-| `convert`: largest `tin2` width error (ns) | 1 | 0.42 | 0.60 | 0.69 | 0.34 |
-| `convert`: analog power (uW) | at most 150 at `tt` | 114 | 79 | 87 | 155 |
+| Relative cycle jitter, fast / slow state (%) | at most 0.05 (stretch 0.03) | 0.0363 / 0.0335 | 0.0323 / 0.0312 | 0.0352 / 0.0349 | 0.0339 / 0.0304 |
+| Bias noise in band, fast / slow state (ppm) | plan: 30 | 33.3 / 37.7 | 34.1 / 38.2 | 33.2 / 38.0 | 33.2 / 37.6 |
 
-The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget, which was 35 ppm when these runs were made and is now 30 ppm in both ring states (only the fast state is printed yet). It is not a row of the specification, but it enters the model's SNDR, so the bias bank must be improved before the model is built.
+The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget of 30 ppm in both states (listed in `signoff/pending`). The stages' own PMOS starving legs now dominate it, and a schematic run with longer starving legs (L = 2 um PMOS, 4 um NMOS) gave 25.7 to 28.8 ppm, which needs the stage redrawn.
+
+The core's benches at `tt` and `ss_cold` (`signoff sim signoff/hoot.toml BENCH --corner X --samples 0`) gave:
+
+| Figure | Limit | `tt` | `ss_cold` | Run |
+|---|---|---|---|---|
+| Ring 1 slow / fast (MHz) | at least 12 | 19.19 / 31.18 | | `rings`, extracted pair |
+| Ring 2 slow / fast (MHz) | at least 12 | 19.16 / 31.23 | | `rings`, extracted pair |
+| Fast over slow, lower ring | at least 1.3 | 1.625 | | `rings`, extracted pair |
+| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 151.7 | 221.9 | `startup` |
+| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 29.0 | 30.1 | `startup` |
+| Settling to 0.1% after `en` rises (ns) | | | 2323 | `startup` |
+| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.032 | 0.0028 | `startup` |
+| `convert` with `tin` 40 ns early and late: samples that disagree | 0 | 0 and 0 | 0 and 0 | `make skew` |
+| Smallest write-to-load margin, early / late (ns) | | 191.4 / 101.8 | 189.1 / 105.6 | `make skew` |
+| Analog power (uW) | at most 150 at `tt` | 114.7 | 77.8 | `make skew` |
+
+`startup` at `tt` ran with the fast ramp's window still 1 us long, so its settling time was not measured there. The `startup` and `rings` runs were made on the working tree after commit 648cade. The skew runs ran on commit 648cade, in which the core's benches still simulated the schematic pair without wire loads.
 
 ## Getting started
 
@@ -84,15 +91,22 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 ## Benches
 
-| Bench | What runs | Figures |
-|---|---|---|
-| `rings` | core with `test` high and static forces, each state for 0.5 us | `f_min_mhz`, `ratio_min`, each ring's frequency in each state, `f_inv_mhz` and `inv_margin` |
-| `ring_noise` | `.noise` on one stage at its switching point fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct`, `bias_noise_ppm` |
-| `startup` | core with a 100 ns supply ramp | `start_ns`, each ring's frequency after start |
-| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` |
-| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts |
+| Bench | What runs | Figures | CPU time at one corner |
+|---|---|---|---|
+| `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 136 s at `tt` |
+| `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 36 to 54 s |
+| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing) | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 249 s at `ss_cold` |
+| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | about 860 s |
+| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | TESTER_CPU |
+| `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 200 to 223 s |
+| `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,300 s |
+| `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
+
+The CPU times were taken with `/usr/bin/time` or ngspice's analysis time on this machine while six to ten other single-thread runs shared its 8 cores, which is close to CI's load. The long benches use gear at reltol 1e-3 and a truncation tolerance of 7, and `doc/notes/simulator-options.md` gives the measurements behind that choice. `convert` runs about 61 CPU s per simulated microsecond, so `startup` at 249 s and `convert` stay above the plan's budgets of 3 and 13 minutes.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
+
+`make crossings` runs `ring_noise`, `rings`, `startup` and `convert` at the crossings of the specification's ranges (`records/hoot_crossings.toml`). It was not run in this stage, so no crossing is recorded yet.
 
 ## Input timing
 

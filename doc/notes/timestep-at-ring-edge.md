@@ -19,8 +19,26 @@ The late-skew case was rerun at `tt` on commit 4ff7bba (circuits equal to a9ce53
 
 The failure is repeatable to the last digit. The core alone takes almost the same steps as the run with the logic (25,139 accepted points to 7.9 us, against 25,142 to the failure at 7.887 us) and passes the failing point, so the device models alone do not cause it. At the failing point `r1` had just crossed the input bridge's threshold (from 1.19 V to 0.31 V in the last accepted step), and ngspice then cut the step by eight again and again without Newton converging, down to its smallest step. The output bridge carries no change in `convert` (`force1`, `force2` and `sdo` stay low), and what drives it does not matter, yet the run goes through without it. No single XSPICE part was enough to cause the collapse. It needed the input bridge, d_cosim and the output bridge together, and every change tried that alters the step sequence (trapezoidal integration, `xtrtol=3`, removing d_cosim or a bridge) went past the point.
 
+## Runs with the long-bench options
+
+These runs were made on commit f411844 (the enable and the hold devices added, the earlier bias bank), one thread each, with the ramp of `tests/cases/ramp100.txt`.
+
+| Run | Options | Result |
+|---|---|---|
+| `make skew`, `tt`, `tin` 40 ns early and late | trap, reltol 1e-3, xtrtol 7 | both went through, `bad_samples` 0 of 24 |
+| `make skew`, `ss_cold`, early and late | the same | both went through, `bad_samples` 0 of 24 |
+| `make ramp`, `ss_cold` | the same | went through, `bad_samples` 0 of 100 |
+| `make ramp`, `ss_hot` | the same | went through, `bad_samples` 1 of 100 (one `tin2` pulse did not start on the second `r1` edge after `tin_b` fell) |
+| `make ramp`, `tt` | the same | stopped at 32.4084 us, step 6.25e-22 s |
+| `make ramp`, `ff_hot` | the same | stopped at 29.6435 us, step 6.25e-22 s |
+| the `ff_hot` ramp deck | trap with `xmu=0.4` | stopped at 0.872 us |
+| `make ramp`, `ff_hot` | trap, reltol 1e-3, xtrtol 3 | stopped at 35.3409 us |
+| the `ff_hot` ramp deck | gear, reltol 1e-3, xtrtol 7 | went through, `bad_samples` 0 of 100, write margin 114.6 ns |
+
+The deterministic gear failure at 7.88656 us (the circuits of commit eaad564) was rerun with d_cosim's input queue raised from 128 to 100,000 entries and stopped at the same point, so a queue overflow, which makes d_cosim cut the step, is not the cause. With the logic's input threshold split into a band (0.45 to 0.55 of the supply), with 50 ps bridge delays, or with a 100 ps d_cosim delay, the same deck went past the point, as every change of the step sequence has done.
+
 ## Cause and status
 
-Cause: the logic's XSPICE interface on a ring edge under gear integration at loose tolerances. The failure depends on where the steps fall, so a bench that goes through once is not proven safe, and the exact mechanism inside ngspice was not traced. The late-skew run with `xtrtol=3`, stopped at 8.2 us, also passed 7.89 us, at about 170 CPU seconds per simulated microsecond against 90 with `xtrtol=7`.
+Each stop ends with Newton failing to converge even at the smallest step (5e-21 s) with no node named ("cause unrecorded"), on or next to a large edge of `r1` that the loose truncation tolerance had let through in one step. With trap, the nodes that feed the logic's input bridge ring from step to step before the stop. The mechanism inside ngspice was not traced to a line of its source, so the fix is a choice of options backed by runs, not a proof.
 
-Fix: open. The long benches of the core with its logic (`convert`, `tester`, the ramp) keep gear at `reltol=1e-3` and `xtrtol=7` until one option set has been run through the late-skew case and the ramp at every corner. Trapezoidal integration went through the late-skew case at `tt` in 576 s of wall time on one thread, about 41 s per simulated microsecond. The 100-period ramp (52.05 us) went through at `tt` with the gear options of `convert` on commit 4ff7bba. A `convert` or `tester` run that stops this way gives no figure, so its row fails. The CI run on commit 0aea4d1 went through at all four corners for both benches.
+Fix: the long benches keep gear at reltol 1e-3 and xtrtol 7, which went through every ramp and skew run listed in the README on the final circuits. A run that stops this way gives no figure, so its row fails, and the risk stays listed in `signoff/pending` (`review_timestep`) until a run of the ramp at every corner has gone through more than once.
