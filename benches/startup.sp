@@ -44,8 +44,9 @@ rck low ck 1k
 rforce1 low force1 1k
 rforce2 low force2 1k
 
-* long-bench option set
-.option method=gear reltol=1e-3 xtrtol=7
+* reltol 1e-4 from the header
+* At reltol 1e-3 the bias bank's restart stopped some runs with "Timestep too small" at iref.
+.option method=gear xtrtol=7
 
 .control
 set wr_singlescale

@@ -48,15 +48,16 @@ The core's benches at `tt` and `ss_cold` (`signoff sim signoff/hoot.toml BENCH -
 | Ring 1 slow / fast (MHz) | at least 12 | 19.19 / 31.18 | | `rings`, extracted pair |
 | Ring 2 slow / fast (MHz) | at least 12 | 19.16 / 31.23 | | `rings`, extracted pair |
 | Fast over slow, lower ring | at least 1.3 | 1.625 | | `rings`, extracted pair |
-| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 151.7 | 221.9 | `startup` |
-| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 29.0 | 30.1 | `startup` |
-| Settling to 0.1% after `en` rises (ns) | | | 2323 | `startup` |
-| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.032 | 0.0028 | `startup` |
+| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 150.4 | 221.9 | `startup` |
+| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 30.9 | 30.1 | `startup` |
+| Settling to 0.1% after `en` rises (ns) | | 2401 | 2323 | `startup` |
+| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.031 | 0.0028 | `startup` |
 | `convert` with `tin` 40 ns early and late: samples that disagree | 0 | 0 and 0 | 0 and 0 | `make skew` |
 | Smallest write-to-load margin, early / late (ns) | | 191.4 / 101.8 | 189.1 / 105.6 | `make skew` |
 | Analog power (uW) | at most 150 at `tt` | 114.7 | 77.8 | `make skew` |
+| Tester counts against frequency times window (16-period hold) | within 1 count | 0.73 | | `tester` |
 
-`startup` at `tt` ran with the fast ramp's window still 1 us long, so its settling time was not measured there. The `startup` and `rings` runs were made on the working tree after commit 648cade. The skew runs ran on commit 648cade, in which the core's benches still simulated the schematic pair without wire loads.
+The `startup` and `rings` runs were made on commit 5734e00. Over 10 mismatch samples at `tt`, `startup` gave no figure for sample 4, which stopped with "Timestep too small" at node `iref` 69 ns after the third restart (listed in `signoff/pending`). The skew runs ran on commit 648cade, in which the core's benches still simulated the schematic pair without wire loads.
 
 ## Getting started
 
@@ -96,17 +97,17 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 136 s at `tt` |
 | `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 36 to 54 s |
 | `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing) | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 249 s at `ss_cold` |
-| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | about 860 s |
-| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | TESTER_CPU |
+| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | about 1,100 s |
+| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | 1860 s at `tt` |
 | `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 200 to 223 s |
-| `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,300 s |
+| `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,900 s |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
 The CPU times were taken with `/usr/bin/time` or ngspice's analysis time on this machine while six to ten other single-thread runs shared its 8 cores, which is close to CI's load. The long benches use gear at reltol 1e-3 and a truncation tolerance of 7, and `doc/notes/simulator-options.md` gives the measurements behind that choice. `convert` runs about 61 CPU s per simulated microsecond, so `startup` at 249 s and `convert` stay above the plan's budgets of 3 and 13 minutes.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
-`make crossings` runs `ring_noise`, `rings`, `startup` and `convert` at the crossings of the specification's ranges (`records/hoot_crossings.toml`). It was not run in this stage, so no crossing is recorded yet.
+`make crossings` runs `ring_noise`, `rings`, `startup` and `convert` at the crossings of the specification's ranges (`records/hoot_crossings.toml`). Its results are under Recorded runs.
 
 ## Input timing
 
@@ -116,8 +117,12 @@ The CPU times were taken with `/usr/bin/time` or ngspice's analysis time on this
 
 These runs are too long for CI. Each was run once on the commit named, and its result is written here as it came, failures too.
 
-**Skew of `tin` against `ck` (design review finding 2).** `make skew` runs `convert` at `tt` with `tin` 40 ns early and 40 ns late (`signoff sim signoff/hoot.toml convert --corner tt --at skew=-40n,40n`), on the schematic at commit a9ce53c. With `tin` 40 ns early, `bad_samples` was 0 of 24 and the smallest margin from a ring-domain write to the `ck_b` load was 188 ns. With `tin` 40 ns late, ngspice stopped at 7.89 us with "Timestep too small", so that run gave no figure. The late run, repeated with the same command on commit 4ff7bba (circuits equal to a9ce53c), stopped at the same time, 7.88656 us. The same deck with trapezoidal integration in place of gear, all else equal, went through with `bad_samples` 0 of 24 and a smallest write-to-load margin of 98.3 ns. `doc/notes/timestep-at-ring-edge.md` has these runs and what they show of the cause.
+**Skew of `tin` against `ck` (design review findings 2 and 16).** `make skew` runs `convert` with `tin` 40 ns early and 40 ns late at `tt` and at `ss_cold`. On commit 648cade (gear at reltol 1e-3, xtrtol 7) all four runs went through with `bad_samples` 0 of 24. The smallest write-to-load margins were 191.4 ns (early) and 101.8 ns (late) at `tt`, and 189.1 ns and 105.6 ns at `ss_cold`. The largest `tin2` width errors were 0.43 ns and 0.62 ns. On commit f411844, with trap in place of gear, the same four runs also went through, with margins of 177.9 and 97.5 ns at `tt` and 185.4 and 103.5 ns at `ss_cold`.
 
-**CPU time of the whole core (design review finding 6).** The core with its logic costs about 90 CPU seconds per simulated microsecond at `tt` and at `ss_cold`: the `convert` runs (14.05 us) of the CI run on commit 0aea4d1 took 1264 s at `tt` and 1241 s at `ss_cold`, read from `ps` every 20 s while CI ran on 8 loaded cores. An earlier `signoff sim signoff/hoot.toml convert --corner tt` took 1561 s (111 s per us), so the figure moves by about 20% with the load of the machine. `make cpu-time` repeats the measurement at both corners. `tester` (21.9 us) took 36 minutes at `tt`, so its `minutes` is 50, and `convert` has 40. The `rings` bench cost about 11 minutes a run in that CI run (6 to 7.5 minutes in the run on e545027) because the inverter-limited pair doubles its device count.
+**The 100-period ramp at four corners (finding 16).** `make ramp` runs the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us) at the four corners side by side. On commit 648cade, with gear at reltol 1e-3 and xtrtol 7, it took 15,692 CPU s for the four corners (about 65 to 70 minutes each, with up to ten runs sharing the 8 cores). `ss_hot` went through with `bad_samples` 0 of 100, a write margin of 152.2 ns and a largest `tin2` width error of 0.71 ns. `tt` and `ss_cold` went through with `bad_samples` 1 of 100 each (write margins 141.0 ns and 146.3 ns). In both bad samples `tin_b` fell just before an `r1` edge (55 ps before it at `tt`, 217 ps at `ss_cold`), the propagator's flip-flops, still coming out of their clear, did not take that edge, and `tin2` rose on the third edge instead of the second. The counts agreed with the waveforms in both, so the converter saw the input as about 0.2 ns later, which the model must carry as an aperture of the propagator. `ff_hot` stopped with "Timestep too small" at 33.1682 us. On commit f411844 with trap, `ss_cold` went through with `bad_samples` 0, `ss_hot` had one bad sample of the same kind, and `tt` and `ff_hot` stopped with "Timestep too small". Gear went through the `ff_hot` ramp on the circuits of f411844, with `bad_samples` 0 and a write margin of 114.6 ns.
 
-**One 100-period ramp at `tt`.** `make ramp` ran the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us in all) through the core with its logic on commit 4ff7bba, whose circuits equal those of a9ce53c, with the options of `convert`. It took 3438 CPU seconds, 66 CPU seconds per simulated microsecond, while one to four other single-thread ngspice runs shared the 8 cores. It went through without a time-step failure, with `bad_samples` 0 of 100, a smallest write-to-load margin of 136.4 ns and a largest `tin2` width error of 0.42 ns.
+**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. The cause inside ngspice was not found, so the risk is listed in `signoff/pending` (`review_timestep`).
+
+**Pulling of ring 1 by ring 2 (finding 10 of the project's own review).** `make pulling` runs the extracted pair at `tt` with both rings slow, reltol 1e-5 and 5 Ohm in the supply, and prints the largest change of ring 1's frequency against ring 2's phase: 372 ppm, against 173 ppm from a control run in which nothing joins the rings. The control's scatter shows that 0.6 us does not settle a ring started from an initial condition, so the figure holds only to about a factor of two.
+
+**Crossings.** `make crossings` was started on commit 5734e00. At `ff_hot_low` (ff, 1.08 V, 85 C), `ring_noise` gave `rj_pct` 0.0376% (the jitter row met, the stretch row missed), `rings` 20.39 MHz lowest and a ratio of 1.60, and `startup` 120.2 ns with 32.3 MHz after start. The rest of its runs are not recorded yet.
