@@ -139,7 +139,7 @@ The converter on transistors at four corners was then reviewed with its benches 
      - After ``en`` rises only the mirrored 10 uA charges the PMOS lines, so start-up at ``ss_cold`` grows close to the 1000 ns row.
      - medium
      - A start-up boost in ``hoot_bias``, and ``startup`` prints when each ring has settled to 0.1%.
-     - Row ``startup`` at every corner. ``startup`` prints each ring's settling time to 0.1% from the rise of ``en``.
+     - Row ``startup`` at every corner. ``startup`` prints each ring's settling time to 0.1% from the rise of ``en``, 2.3 to 3.0 us in the runs recorded in the README, because the boost ends up to 40% off the final current and the rest settles with the large gate area that the noise budget needs.
    * - 19
      - A ring stopped by ``en`` can rest with its last node mid-rail, so the tap buffer conducts and the propagator's dynamic nodes float.
      - medium

@@ -48,16 +48,18 @@ The core's benches at `tt` and `ss_cold` (`signoff sim signoff/hoot.toml BENCH -
 | Ring 1 slow / fast (MHz) | at least 12 | 19.19 / 31.18 | | `rings`, extracted pair |
 | Ring 2 slow / fast (MHz) | at least 12 | 19.16 / 31.23 | | `rings`, extracted pair |
 | Fast over slow, lower ring | at least 1.3 | 1.625 | | `rings`, extracted pair |
-| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 150.4 | 221.9 | `startup` |
-| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 30.9 | 30.1 | `startup` |
-| Settling to 0.1% after `en` rises (ns) | | 2401 | 2323 | `startup` |
-| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.031 | 0.0028 | `startup` |
+| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 150.3 | 221.5 | `startup` |
+| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 31.1 | 30.5 | `startup` |
+| Settling to 0.1% after `en` rises, ring 1 / ring 2 (ns) | | 2420 / 2420 | 2332 / 2299 | `startup` |
+| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.031 | 0.0026 | `startup` |
 | `convert` with `tin` 40 ns early and late: samples that disagree | 0 | 0 and 0 | 0 and 0 | `make skew` |
 | Smallest write-to-load margin, early / late (ns) | | 191.4 / 101.8 | 189.1 / 105.6 | `make skew` |
 | Analog power (uW) | at most 150 at `tt` | 114.7 | 77.8 | `make skew` |
 | Tester counts against frequency times window (16-period hold) | within 1 count | 0.73 | | `tester` |
 
-The `startup` and `rings` runs were made on commit 5734e00. Over 10 mismatch samples at `tt`, `startup` gave no figure for sample 4, which stopped with "Timestep too small" at node `iref` 69 ns after the third restart (listed in `signoff/pending`). The skew runs ran on commit 648cade, in which the core's benches still simulated the schematic pair without wire loads.
+The `rings` run was made on commit 5734e00 and the `startup` runs on commit 915556f, where `startup` runs at reltol 1e-4. At reltol 1e-3, the bias bank's restart after `en` rises stopped `startup` with "Timestep too small" at node `iref` at `ss_cold` and in one of 10 mismatch samples at `tt`. At reltol 1e-4 those two runs went through, but `startup` then costs about 15 CPU minutes a run under load (924 s at `ss_cold`), five times the plan's budget, which `signoff/pending` lists. Over mismatch at `tt`, the samples that had finished when this was written started with one edge (31.1 to 31.2 MHz forced fast, 151 to 156 ns).
+
+The skew runs ran on commit 648cade, in which the core's benches still simulated the schematic pair without wire loads.
 
 ## Getting started
 
@@ -75,7 +77,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`. A second run, in a fresh clone of commit e545027 (circuits and options equal to 0aea4d1), took 29 minutes (1743 s, 1711 s of it in `signoff run`) and ended the same way, with every figure of the table above the same to its printed digits. Each run of one bench at one corner used one thread, and their wall times in that run were 360 to 448 s for `rings`, 2 to 4 s for `ring_noise`, 70 to 90 s for `startup`, 774 to 812 s for `convert` and 877 to 1093 s for `tester`. Its `convert` at `tt` took 812 s against the 1264 CPU seconds of the first run, so the run time of CI depends strongly on the machine it gets.
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. No run of `.ci/run` has been made yet on the circuits with the enable, the new bias bank and the drawn pair. From the CPU times in the table below, it will take about an hour on 8 cores, past the 45 minutes that CI aims at, mostly because of `startup` at reltol 1e-4 and `tester`. The runs described next were made on the circuits before them. One run of `.ci/run` in a fresh clone of commit 0aea4d1 with an empty `HOME` took 58 minutes on 8 cores (3458 s of it in `signoff run`), which is past the 30 minutes that CI aims at, because `convert` and `tester` simulate the whole core with its logic for 14 us and 22 us at four corners. It ended in `SIGNOFF OPEN` with 12 of 22 rows met and the other 10 listed in `signoff/pending`. A second run, in a fresh clone of commit e545027 (circuits and options equal to 0aea4d1), took 29 minutes (1743 s, 1711 s of it in `signoff run`) and ended the same way, with every figure of the table above the same to its printed digits. Each run of one bench at one corner used one thread, and their wall times in that run were 360 to 448 s for `rings`, 2 to 4 s for `ring_noise`, 70 to 90 s for `startup`, 774 to 812 s for `convert` and 877 to 1093 s for `tester`. Its `convert` at `tt` took 812 s against the 1264 CPU seconds of the first run, so the run time of CI depends strongly on the machine it gets.
 
 ## Layout of the repository
 
@@ -96,14 +98,14 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 |---|---|---|---|
 | `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 136 s at `tt` |
 | `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 36 to 54 s |
-| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing) | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 249 s at `ss_cold` |
+| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-4 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 924 s at `ss_cold` |
 | `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | about 1,100 s |
 | `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | 1860 s at `tt` |
 | `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 200 to 223 s |
 | `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,900 s |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
-The CPU times were taken with `/usr/bin/time` or ngspice's analysis time on this machine while six to ten other single-thread runs shared its 8 cores, which is close to CI's load. The long benches use gear at reltol 1e-3 and a truncation tolerance of 7, and `doc/notes/simulator-options.md` gives the measurements behind that choice. `convert` runs about 61 CPU s per simulated microsecond, so `startup` at 249 s and `convert` stay above the plan's budgets of 3 and 13 minutes.
+The CPU times were taken with `/usr/bin/time` or ngspice's analysis time on this machine while six to ten other single-thread runs shared its 8 cores, which is close to CI's load. The long benches of the core with its logic use gear at reltol 1e-3 and a truncation tolerance of 7, and `doc/notes/simulator-options.md` gives the measurements behind that choice. `convert` runs about 61 CPU s per simulated microsecond, so `startup` and `convert` stay above the plan's budgets of 3 and 13 minutes.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
@@ -120,6 +122,8 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 **Skew of `tin` against `ck` (design review findings 2 and 16).** `make skew` runs `convert` with `tin` 40 ns early and 40 ns late at `tt` and at `ss_cold`. On commit 648cade (gear at reltol 1e-3, xtrtol 7) all four runs went through with `bad_samples` 0 of 24. The smallest write-to-load margins were 191.4 ns (early) and 101.8 ns (late) at `tt`, and 189.1 ns and 105.6 ns at `ss_cold`. The largest `tin2` width errors were 0.43 ns and 0.62 ns. On commit f411844, with trap in place of gear, the same four runs also went through, with margins of 177.9 and 97.5 ns at `tt` and 185.4 and 103.5 ns at `ss_cold`.
 
 **The 100-period ramp at four corners (finding 16).** `make ramp` runs the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us) at the four corners side by side. On commit 648cade, with gear at reltol 1e-3 and xtrtol 7, it took 15,692 CPU s for the four corners (about 65 to 70 minutes each, with up to ten runs sharing the 8 cores). `ss_hot` went through with `bad_samples` 0 of 100, a write margin of 152.2 ns and a largest `tin2` width error of 0.71 ns. `tt` and `ss_cold` went through with `bad_samples` 1 of 100 each (write margins 141.0 ns and 146.3 ns). In both bad samples `tin_b` fell just before an `r1` edge (55 ps before it at `tt`, 217 ps at `ss_cold`), the propagator's flip-flops, still coming out of their clear, did not take that edge, and `tin2` rose on the third edge instead of the second. The counts agreed with the waveforms in both, so the converter saw the input as about 0.2 ns later, which the model must carry as an aperture of the propagator. `ff_hot` stopped with "Timestep too small" at 33.1682 us. On commit f411844 with trap, `ss_cold` went through with `bad_samples` 0, `ss_hot` had one bad sample of the same kind, and `tt` and `ff_hot` stopped with "Timestep too small". Gear went through the `ff_hot` ramp on the circuits of f411844, with `bad_samples` 0 and a write margin of 114.6 ns.
+
+**Inverter-limited rings (finding 3).** `signoff sim records/hoot_records.toml rings_limit --corner ss_cold --samples 0` (one corner of `make rings-limit`) ran on the schematic pair of commit f411844: 87.3 MHz with the starving sources bypassed, 2.9 times the fast state of the extracted pair at `ss_cold` (30.5 MHz), against the plan's 1.5.
 
 **Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. The cause inside ngspice was not found, so the risk is listed in `signoff/pending` (`review_timestep`).
 

@@ -1,6 +1,6 @@
 # Simulator options
 
-The long benches of the core with its logic (`convert`, `tester`, `ramp`) and `startup` use gear at reltol 1e-3 with a truncation tolerance of 7 (`.option method=gear reltol=1e-3 xtrtol=7`). The benches whose frequencies a row judges keep reltol 1e-4 from the configuration's header: `rings` integrates with trap and `pair` with gear.
+The long benches of the core with its logic (`convert`, `tester`, `ramp`) use gear at reltol 1e-3 with a truncation tolerance of 7 (`.option method=gear reltol=1e-3 xtrtol=7`). The benches whose frequencies a row judges keep reltol 1e-4 from the configuration's header: `rings` integrates with trap and `pair` with gear. `startup` uses gear at reltol 1e-4, because at reltol 1e-3 the bias bank's restart after `en` rises stopped it with "Timestep too small" at node `iref` (at `ss_cold` and in one mismatch sample at `tt`).
 
 ## Cost
 
