@@ -57,7 +57,7 @@ The core's benches at `tt` and `ss_cold` (`signoff sim signoff/hoot.toml BENCH -
 | Analog power (uW) | at most 150 at `tt` | 114.7 | 77.8 | `make skew` |
 | Tester counts against frequency times window (16-period hold) | within 1 count | 0.73 | | `tester` |
 
-The `rings` run was made on commit 5734e00 and the `startup` runs on commit 915556f, where `startup` runs at reltol 1e-4. At reltol 1e-3, the bias bank's restart after `en` rises stopped `startup` with "Timestep too small" at node `iref` at `ss_cold` and in one of 10 mismatch samples at `tt`. At reltol 1e-4 those two runs went through, but `startup` then costs about 15 CPU minutes a run under load (924 s at `ss_cold`), five times the plan's budget, which `signoff/pending` lists. Over mismatch at `tt`, the samples that had finished when this was written started with one edge (31.1 to 31.2 MHz forced fast, 151 to 156 ns).
+The `rings` run was made on commit 5734e00 and the `startup` runs on commit 915556f, where `startup` runs at reltol 1e-4. At reltol 1e-3, the bias bank's restart after `en` rises stopped `startup` with "Timestep too small" at node `iref` at `ss_cold` and in one of 10 mismatch samples at `tt`. At reltol 1e-4 those two runs went through, but `startup` then costs 15 to 19 CPU minutes a run under load (924 s at `ss_cold`, about 1,100 s for each mismatch run at `tt`), five times the plan's budget, which `signoff/pending` lists. Over 10 mismatch samples at `tt` (commit 915556f), every sample started with one edge: 31.04 to 31.20 MHz forced fast, rows `start_one_edge_ring1_mismatch` and `start_one_edge_ring2_mismatch` met. The 11 runs took 12,263 CPU s in all.
 
 The skew runs ran on commit 648cade, in which the core's benches still simulated the schematic pair without wire loads.
 

@@ -7,3 +7,7 @@ In the steps before the failure at `ss_cold`, the middle nodes of the stacked mi
 Likely cause: nearly floating internal nodes of `hoot_bias` while the bank is off, which trap at the long-bench tolerances loses when the boost starts. A 1 TOhm shunt is far too weak to define them in a microsecond, so its failure does not rule this out.
 
 Fix (open, in `hoot_bias`): hold the middle node of each stacked mirror at its rail while `en` is low, or build each mirror device as one device, and rerun `startup` at all four corners and ten mismatch samples at the long-bench options.
+
+## Status
+
+The bank of commit 648cade builds each mirror device as one device and holds the boost diodes' drains at their rails outside the pulse. The restart still stopped `startup` at reltol 1e-3 with gear: at `ss_cold` at 10.2124 us, 111 ns after `en` rose at the end of the slow ramp, and in mismatch sample 4 at `tt` at 15.5694 us, 69 ns after the third restart, both with "trouble with node iref" (commit 5734e00). The bench now runs at reltol 1e-4, where both went through (commit 915556f), at about 15 CPU minutes a run under load. The cause at `iref` is not found, and the cost is listed in `signoff/pending`.

@@ -5,3 +5,7 @@ During the 10 us supply ramp of `startup`, with `en` low, the bias bank stayed o
 Cause: the switches that hold the bank off, `XM6` (`iref` to ground) and `XM7` (`vbp_ref` to the supply), both 1 um by 0.13 um and driven with the supply itself, cannot sink the 10 uA reference while the supply is below their threshold at the corner, and the reference keeps flowing into the diode of the NMOS mirror.
 
 Fix (open, in `hoot_bias`): turn the reference away from the mirror while `en` is low (a switch in series with the mirror diode, or a path for the reference that does not depend on the supply), so that the bank stays off at any supply. The slow ramp of `startup` also gets cheaper, because the rings then stay stopped through it.
+
+## Status
+
+The bank of commit 648cade pulls `iref` to ground and `vbp_ref` to the supply with wider switches and cuts the lines off with their own switches. A 10 us supply ramp with `en` low then kept the starving gates within 11 mV of off at `tt` and `ss_cold` (schematic, bias bank with a ring's load), and `startup` at `ss_cold` on commit 915556f printed 0.0026 uA 1 us after each drop of `en`. The current during the low part of the ramp itself was not printed by that run.
