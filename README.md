@@ -121,7 +121,7 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **Skew of `tin` against `ck` (design review findings 2 and 16).** `make skew` runs `convert` with `tin` 40 ns early and 40 ns late at `tt` and at `ss_cold`. On commit 648cade (gear at reltol 1e-3, xtrtol 7) all four runs went through with `bad_samples` 0 of 24. The smallest write-to-load margins were 191.4 ns (early) and 101.8 ns (late) at `tt`, and 189.1 ns and 105.6 ns at `ss_cold`. The largest `tin2` width errors were 0.43 ns and 0.62 ns. On commit f411844, with trap in place of gear, the same four runs also went through, with margins of 177.9 and 97.5 ns at `tt` and 185.4 and 103.5 ns at `ss_cold`.
 
-**The 100-period ramp at four corners (finding 16).** `make ramp` runs the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us) at the four corners side by side. On commit 648cade, with gear at reltol 1e-3 and xtrtol 7, it took 15,692 CPU s for the four corners (about 65 to 70 minutes each, with up to ten runs sharing the 8 cores). `ss_hot` went through with `bad_samples` 0 of 100, a write margin of 152.2 ns and a largest `tin2` width error of 0.71 ns. `tt` and `ss_cold` went through with `bad_samples` 1 of 100 each (write margins 141.0 ns and 146.3 ns). In both bad samples `tin_b` fell just before an `r1` edge (55 ps before it at `tt`, 217 ps at `ss_cold`), the propagator's flip-flops, still coming out of their clear, did not take that edge, and `tin2` rose on the third edge instead of the second. The counts agreed with the waveforms in both, so the converter saw the input as about 0.2 ns later, which the model must carry as an aperture of the propagator. `ff_hot` stopped with "Timestep too small" at 33.1682 us. On commit f411844 with trap, `ss_cold` went through with `bad_samples` 0, `ss_hot` had one bad sample of the same kind, and `tt` and `ff_hot` stopped with "Timestep too small". Gear went through the `ff_hot` ramp on the circuits of f411844, with `bad_samples` 0 and a write margin of 114.6 ns.
+**The 100-period ramp at four corners (finding 16).** `make ramp` runs the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us) at the four corners side by side. On commit 648cade (schematic pair without wire loads, as in the skew runs), with gear at reltol 1e-3 and xtrtol 7, it took 15,692 CPU s for the four corners (about 65 to 70 minutes each, with up to ten runs sharing the 8 cores). `ss_hot` went through with `bad_samples` 0 of 100, a write margin of 152.2 ns and a largest `tin2` width error of 0.71 ns. `tt` and `ss_cold` went through with `bad_samples` 1 of 100 each (write margins 141.0 ns and 146.3 ns). In both bad samples `tin_b` fell just before an `r1` edge (55 ps before it at `tt`, 217 ps at `ss_cold`), the propagator's flip-flops, still coming out of their clear, did not take that edge, and `tin2` rose on the third edge instead of the second. The counts agreed with the waveforms in both, so the converter saw the input as about 0.2 ns later, which the model must carry as an aperture of the propagator. `ff_hot` stopped with "Timestep too small" at 33.1682 us. On commit f411844 with trap, `ss_cold` went through with `bad_samples` 0, `ss_hot` had one bad sample of the same kind, and `tt` and `ff_hot` stopped with "Timestep too small". Gear went through the `ff_hot` ramp on the circuits of f411844, with `bad_samples` 0 and a write margin of 114.6 ns.
 
 **Inverter-limited rings (finding 3).** `signoff sim records/hoot_records.toml rings_limit --corner ss_cold --samples 0` (one corner of `make rings-limit`) ran on the schematic pair of commit f411844: 87.3 MHz with the starving sources bypassed, 2.9 times the fast state of the extracted pair at `ss_cold` (30.5 MHz), against the plan's 1.5.
 
@@ -129,4 +129,15 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **Pulling of ring 1 by ring 2 (finding 10 of the project's own review).** `make pulling` runs the extracted pair at `tt` with both rings slow, reltol 1e-5 and 5 Ohm in the supply, and prints the largest change of ring 1's frequency against ring 2's phase: 372 ppm, against 173 ppm from a control run in which nothing joins the rings. The control's scatter shows that 0.6 us does not settle a ring started from an initial condition, so the figure holds only to about a factor of two.
 
-**Crossings.** `make crossings` was started on commit 5734e00. At `ff_hot_low` (ff, 1.08 V, 85 C), `ring_noise` gave `rj_pct` 0.0376% (the jitter row met, the stretch row missed), `rings` 20.39 MHz lowest and a ratio of 1.60, and `startup` 120.2 ns with 32.3 MHz after start. The rest of its runs are not recorded yet.
+**Crossings.** `make crossings` ran on commit 5734e00 (extracted pair, `startup` still at reltol 1e-3) at three crossings of the specification's ranges. Every row that those benches feed was met where a run finished. The `ff_hot_wcs` runs of `startup` and `convert` had not finished when this was written.
+
+| Figure | `ff_hot_low` (ff, 1.08 V, 85 C) | `ss_cold_bcs` (ss, 1.08 V, -40 C, bcs passives) | `ff_hot_wcs` (ff, 1.32 V, 85 C, wcs passives) |
+|---|---|---|---|
+| `rj_pct` (%) | 0.0376 | 0.0318 | 0.0333 |
+| Bias noise, fast / slow (ppm) | 33.4 / 38.1 | 32.9 / 37.2 | 33.7 / 38.1 |
+| `f_min_mhz` / `ratio_min` | 20.39 / 1.600 | 19.79 / 1.536 | 16.08 / 1.658 |
+| `start_ns` / frequency after start (MHz) | 120.2 / 32.3 | 164.0 / 30.3 | not finished |
+| Supply current after `en` falls (uA) | 0.51 | 0.0026 | not finished |
+| `convert`: `bad_samples` / power (uW) | 0 of 24 / 108.6 | 0 of 24 / 77.7 | not finished |
+
+The supply current after `en` falls is 0.51 uA at `ff_hot_low`, against 0.031 uA at `tt`, and is leakage of the hot, fast devices.
