@@ -139,5 +139,3 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 | `start_ns` / frequency after start (MHz) | 120.2 / 32.3 | 164.0 / 30.3 | not finished |
 | Supply current after `en` falls (uA) | 0.51 | 0.0026 | not finished |
 | `convert`: `bad_samples` / power (uW) | 0 of 24 / 108.6 | 0 of 24 / 77.7 | not finished |
-
-The supply current after `en` falls is 0.51 uA at `ff_hot_low`, against 0.031 uA at `tt`, and is leakage of the hot, fast devices.
