@@ -33,7 +33,7 @@ rforce2 force2_src force2 1k
 + v(xcore.xrings.xring2_n6)=0 v(xcore.xrings.xring2_n7)={vdd} v(xcore.xrings.xring2_n8)=0 v(xcore.xrings.xring2_n9)={vdd} v(xcore.xrings.xring2_n10)=0 v(xcore.xrings.xring2_n11)={vdd}
 + v(xcore.xrings.xring2_n12)=0 v(xcore.xrings.xring2_n13)={vdd} v(xcore.xrings.xring2_n14)=0 v(xcore.xrings.xring2_n15)={vdd} v(xcore.xrings.xring2_n16)=0
 
-* frequency option set: reltol 1e-4 from the header, trap as in the long benches
+* frequency option set: reltol 1e-4 from the header, trap for two thirds of gear's cost
 .option method=trap
 
 .tran 1n 1160n

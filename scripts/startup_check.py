@@ -85,9 +85,9 @@ def last_frequency(edges, start, stop):
 def mean_current(time, current, start, stop):
     """Mean of a branch current over the whole time steps between start and stop.
 
-    Trapezoidal integration leaves a step-to-step ringing on the currents of stiff nodes
-    once the time steps grow, so one sample can be tens of microamperes off. The trapezoid
-    sum over whole steps is the charge that the integrator moved, free of that ringing.
+    The currents of stiff nodes can ring from step to step once the time steps grow (trap
+    left tens of microamperes on one sample), so a single sample is not trusted. The
+    trapezoid sum over whole steps is the charge that the integrator moved.
     """
     inside = [index for index, when in enumerate(time) if start <= when <= stop]
     if len(inside) < 2:
