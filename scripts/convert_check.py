@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from hoot_measure import (MeasureError, bit_at, bus_at, count_between, crossings, read_vcd,
-                          read_wrdata, value_at, worst)
+                          read_wrdata, sampled_crossings, value_at, worst)
 
 SKIPPED_SAMPLES = 2
 WIDTH_TOLERANCE = 1e-9
@@ -15,7 +15,12 @@ LAUNCH_EDGE = 2
 
 
 def ring1_periods(r1_edges, time, tin2, threshold):
-    """Ends of ring-1 periods with D1 and DB1, as the logic should see them."""
+    """Ends of ring-1 periods with D1 and DB1, as the logic should see them.
+
+    r1_edges are the time points at which the logic sees each rise of r1, where it also
+    reads tin2. A tin2 fall in the same time step as an r1 rise is seen before it,
+    because d_cosim applies every input of one time point before the logic evaluates.
+    """
     periods = []
     count = high_count = 0
     seen_high = False
@@ -33,10 +38,14 @@ def ring1_periods(r1_edges, time, tin2, threshold):
 
 
 def ring2_periods(r2_edges, toggles):
-    """Ends of ring-2 periods with D2: the second r2 edge after each tin_b rise."""
+    """Ends of ring-2 periods with D2: the second r2 edge after each tin_b rise.
+
+    Both lists hold the time points at which the logic sees each change, so an r2 rise
+    in the same time step as the tin_b rise is the first edge after it.
+    """
     ends = []
     for toggle in toggles:
-        later = [edge for edge in r2_edges if edge > toggle]
+        later = [edge for edge in r2_edges if edge >= toggle]
         if len(later) >= 2:
             ends.append(later[1])
     ends = sorted(set(ends))
@@ -62,17 +71,22 @@ def tin2_width_errors(time, waves, threshold, db1_of_pulse):
     r1 edge after tin_b falls is wrong by any width.
     """
     r1_edges = crossings(time, waves["v(r1)"], threshold, True)
+    r1_seen = sampled_crossings(time, waves["v(r1)"], threshold, True)
+    tin2_seen = sampled_crossings(time, waves["v(tin2)"], threshold, False)
     tin_b_rise = crossings(time, waves["v(tin_b)"], threshold, True)
     tin2_rise = crossings(time, waves["v(tin2)"], threshold, True)
     tin2_fall = crossings(time, waves["v(tin2)"], threshold, False)
     tin_b_fall = crossings(time, waves["v(tin_b)"], threshold, False)
     errors = []
     for start in tin2_rise:
-        stop = next((fall for fall in tin2_fall if fall > start), None)
+        index = next((index for index, fall in enumerate(tin2_fall) if fall > start), None)
         end = next((rise for rise in tin_b_rise if rise > start), None)
-        if stop is None or end is None:
+        if index is None or end is None:
             continue
-        inside = [edge for edge in r1_edges if start - WIDTH_TOLERANCE <= edge <= stop]
+        stop, stop_seen = tin2_fall[index], tin2_seen[index]
+        # the logic counts an r1 rise into DB1 only if it sees it before the fall of tin2
+        inside = [edge for edge, seen in zip(r1_edges, r1_seen)
+                  if start - WIDTH_TOLERANCE <= edge and seen < stop_seen]
         if len(inside) < 2:
             continue
         period = (inside[-1] - inside[0]) / (len(inside) - 1)
@@ -100,8 +114,12 @@ def check(waves, logic, vdd):
     if len(loads) <= SKIPPED_SAMPLES:
         raise MeasureError("too few ck_b loads")
 
-    ring1 = ring1_periods(r1_edges, time, waves["v(tin2)"], threshold)
-    ring2 = ring2_periods(r2_edges, tin_b_rise)
+    # the logic's view of the order of edges in different signals
+    r1_seen = sampled_crossings(time, waves["v(r1)"], threshold, True)
+    r2_seen = sampled_crossings(time, waves["v(r2)"], threshold, True)
+    tin_b_seen = sampled_crossings(time, waves["v(tin_b)"], threshold, True)
+    ring1 = ring1_periods(r1_seen, time, waves["v(tin2)"], threshold)
+    ring2 = ring2_periods(r2_seen, tin_b_seen)
     # Ring 1 writes one r1 edge after its period ends, because tin2 is sampled once first
     ring1_writes = [next((edge for edge in r1_edges if edge > period[0]), period[0]) for period in ring1]
     writes = sorted(ring1_writes + [period[0] for period in ring2])

@@ -43,6 +43,20 @@ def crossings(time, value, level, rising=True):
     return found
 
 
+def sampled_crossings(time, value, level, rising=True):
+    """Time points at which a bridge sliced at level first sees each crossing.
+
+    The logic's input bridge compares each accepted time point with its threshold, so
+    two signals that cross within one time step change together at the logic.
+    """
+    found = []
+    for i in range(1, len(time)):
+        before, after = value[i - 1], value[i]
+        if rising and before < level <= after or not rising and before > level >= after:
+            found.append(time[i])
+    return found
+
+
 def value_at(time, value, when):
     """Linear interpolation of a waveform at one time."""
     if when < time[0] or when > time[-1]:

@@ -166,11 +166,48 @@ def check(fast, slow, vdd):
     return figures
 
 
+def check_restart(waves, vdd):
+    """Short bench: a start from en, a drop of en, and a restart.
+
+    Each start gives its frequency over the last whole periods before the next drop or
+    the end of the run; the one-edge rows take the faster of the two starts.
+    """
+    time = waves["time"]
+    enables = crossings(time, waves["v(en)"], vdd / 2, True)
+    drops = crossings(time, waves["v(en)"], vdd / 2, False)
+    if len(enables) != 2 or len(drops) != 1 or not enables[0] < drops[0] < enables[1]:
+        raise MeasureError(f"expected en to rise, drop and rise again, got {len(enables)} rises "
+                           f"and {len(drops)} drops")
+    figures = {}
+    frequencies = {1: [], 2: []}
+    for label, enable, stop in (("start", enables[0], drops[0]), ("restart", enables[1], time[-1])):
+        swing = max(full_swing(time, waves[tap], vdd, enable) for tap in TAPS)
+        if swing > stop:
+            raise MeasureError(f"the rings reached full swing only after the {label} window")
+        figures[f"{label}_ns"] = (swing - enable) * 1e9
+        for ring, node in enumerate(RING_NODES, start=1):
+            frequency = last_frequency(ring_edges(waves, node, vdd, enable), swing, stop) * 1e-6
+            figures[f"{label}_f{ring}_mhz"] = frequency
+            frequencies[ring].append(frequency)
+    figures["drop_n16_v"] = value_at(time, waves[RING_NODES[0]], drops[0])
+    for ring in (1, 2):
+        figures[f"start_f{ring}_mhz"] = max(frequencies[ring])
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if "SIGNOFF_VDD" not in os.environ:
         raise MeasureError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if sys.argv[1:] == ["restart"]:
+        print("startup_check: reading the start, drop and restart")
+        waves = read_wrdata(os.path.join(folder, "start_en.dat"))
+        for name, value in check_restart(waves, vdd).items():
+            print(f"{name} = {value:.6g}")
+        return
+    if sys.argv[1:]:
+        raise MeasureError(f"unknown arguments {sys.argv[1:]}")
     print("startup_check: reading the fast and slow ramps")
     fast = read_wrdata(os.path.join(folder, "startup_fast.dat"))
     slow = read_wrdata(os.path.join(folder, "startup_slow.dat"))

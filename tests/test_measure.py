@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import convert_check
 import tester_check
 from hoot_measure import (MeasureError, bus_at, count_between, crossings, read_vcd,
-                          read_wrdata, value_at, worst)
+                          read_wrdata, sampled_crossings, value_at, worst)
 
 VDD = 1.2
 EDGE = 100e-12
@@ -162,10 +162,10 @@ def logic_from_waves(waves, spoil=None):
     """The counts that a correct logic would load, as VCD changes, with one value spoilt on request."""
     threshold = VDD / 2
     time = waves["time"]
-    r1 = crossings(time, waves["v(r1)"], threshold, True)
-    r2 = crossings(time, waves["v(r2)"], threshold, True)
+    r1 = sampled_crossings(time, waves["v(r1)"], threshold, True)
+    r2 = sampled_crossings(time, waves["v(r2)"], threshold, True)
     ring1 = convert_check.ring1_periods(r1, time, waves["v(tin2)"], threshold)
-    ring2 = convert_check.ring2_periods(r2, crossings(time, waves["v(tin_b)"], threshold, True))
+    ring2 = convert_check.ring2_periods(r2, sampled_crossings(time, waves["v(tin_b)"], threshold, True))
     loads = crossings(time, waves["v(ck_b)"], threshold, False)
     changes = {f"{name}_{bit}": [(0.0, 0)] for name in ("d1", "d2", "db1") for bit in range(5)}
     changes["ovr"] = [(0.0, 0)]
@@ -233,6 +233,39 @@ def test_convert_accepts_late_tin2_fall(tmp_path):
     figures = convert_check.check(waves, read_vcd(path), VDD)
     assert figures["bad_samples"] == 0
     assert figures["tin2_width_error_ns"] < 0.5
+
+
+def test_sampled_crossings_give_the_next_time_point():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    value = [0.0, 0.2, 1.0, 1.2, 0.1]
+    assert sampled_crossings(time, value, 0.6, True) == [2e-9]
+    assert sampled_crossings(time, value, 0.6, False) == [4e-9]
+    assert crossings(time, value, 0.6, True)[0] == pytest.approx(1.5e-9)
+
+
+def ring1_tie_waves(tin2_last):
+    """Three r1 rises on 100 ps steps; tin2 falls in the step of the third rise or after it."""
+    ns = 1e-9
+    time = [t * ns for t in (0, 1.0, 1.1, 2.0, 2.1, 3.0, 3.1, 4.0, 4.1, 5.0, 5.1, 6.0)]
+    r1 = [VDD * v for v in (0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1)]
+    tin2 = [VDD] * 10 + [tin2_last, 0.0]
+    return time, r1, tin2
+
+
+@pytest.mark.parametrize("tin2_last, periods", [(0.3 * VDD, [(5.1e-9, 3, 2)]), (VDD, [])])
+def test_ring1_reads_tin2_where_the_logic_sees_r1(tin2_last, periods):
+    time, r1, tin2 = ring1_tie_waves(tin2_last)
+    seen = sampled_crossings(time, r1, VDD / 2, True)
+    if tin2_last < VDD / 2:
+        # interpolated, the third r1 rise comes 21 ps before the tin2 fall
+        assert crossings(time, r1, VDD / 2, True)[-1] < crossings(time, tin2, VDD / 2, False)[0]
+    assert convert_check.ring1_periods(seen, time, tin2, VDD / 2) == periods
+
+
+@pytest.mark.parametrize("toggle, periods", [(2.1e-9, [(7.1e-9, 4)]), (2.15e-9, [(7.1e-9, 3)])])
+def test_ring2_counts_an_edge_in_the_toggle_step_as_first(toggle, periods):
+    edges = [t * 1e-9 for t in (1.1, 2.1, 3.1, 4.1, 5.1, 6.1, 7.1)]
+    assert convert_check.ring2_periods(edges, [toggle, 5.15e-9]) == periods
 
 
 def test_convert_catches_stuck_ring():

@@ -202,3 +202,42 @@ def test_late_drift_is_zero_for_a_settled_ring():
 def test_late_drift_shows_a_ring_still_speeding_up():
     edges = edges_from(0.0, [36e-9 - index * 0.05e-9 for index in range(20)])
     assert startup_check.late_drift(edges, 300e-9, 35e-9) > 1e-3
+
+
+def restart_waves(first_period, second_period, restart=True, stop=1.5e-6):
+    """en rises at 200 ns, drops at 720 ns and rises again at 1 us; one ring period each."""
+    first = edges_from(300e-9, [first_period] * int(400e-9 / first_period))
+    second = edges_from(1.1e-6, [second_period] * int(380e-9 / second_period))
+    ring = square_points([edge for edge in first if edge < 720e-9] + second, stop)
+    changes = [(0.0, 0.0), (200e-9, VDD), (720e-9, 0.0)]
+    if restart:
+        changes.append((1e-6, VDD))
+    signals = {
+        "v(en)": level_points(changes),
+        "v(r1)": ring,
+        "v(r2)": ring,
+        "v(xcore.xrings.xring1_n16)": ring,
+        "v(xcore.xrings.xring2_n16)": ring,
+    }
+    return waves(signals, stop)
+
+
+def test_restart_figures():
+    figures = startup_check.check_restart(restart_waves(35e-9, 35e-9), VDD)
+    assert figures["start_ns"] == pytest.approx(135 + 0.9 * EDGE * 1e9, abs=0.2)
+    assert figures["restart_ns"] == pytest.approx(135 + 0.9 * EDGE * 1e9, abs=0.2)
+    assert figures["start_f1_mhz"] == pytest.approx(1e3 / 35, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(35e-9, 12e-9), (12e-9, 35e-9)])
+def test_restart_rows_take_the_faster_start(first, second):
+    figures = startup_check.check_restart(restart_waves(first, second), VDD)
+    for ring in (1, 2):
+        assert figures[f"start_f{ring}_mhz"] == pytest.approx(1e3 / 12, rel=1e-3)
+        assert figures[f"start_f{ring}_mhz"] == max(figures[f"start_f{ring}_mhz"],
+                                                    figures[f"restart_f{ring}_mhz"])
+
+
+def test_missing_restart_is_an_error():
+    with pytest.raises(MeasureError):
+        startup_check.check_restart(restart_waves(35e-9, 35e-9, restart=False), VDD)

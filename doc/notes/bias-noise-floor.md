@@ -7,3 +7,5 @@ Cause: two parts. The stages' starving legs (7.8 um2 each) carry their own flick
 Fix in the bank: the NMOS diode and mirror are 21.9u/40u each (876 um2) and the PMOS diode 100u/20u (2000 um2), so their flicker noise falls by half, and the line resistors drop to 14.9 kOhm (vbn) and 7.2 kOhm (vbp). `ring_noise` then prints 33.2 to 34.1 ppm (fast) and 37.6 to 38.2 ppm (slow) over the four corners (`signoff sim signoff/hoot.toml ring_noise`, schematic bank, extracted stage), so the row is still missed, and the stages' PMOS legs now dominate. The 40 um gates set vbn 6 mV lower at `ss_cold` and 6 mV higher at `ff_hot` than the former 20 um diode did (schematic operating points), which moves the NMOS edge currents by about 4% at those corners.
 
 The remaining fix belongs to `hoot_stage`. PMOS legs of twice the width at L = 2 um (15.6u and 8.6u) and NMOS legs at L = 4 um (6.4u and 3.5u) keep the edge currents within 3% at `tt` and bring the same bank to 25.7 to 27.2 ppm (fast) and 27.3 to 28.8 ppm (slow) at the four corners (schematic bank and a copy of the schematic stage with these legs, the bench's deck run in a scratch folder). The larger legs add about 2 pF of gate load to each line and change the ring frequencies, so `rings` must be rerun with them.
+
+With `hoot_stage` redrawn with these legs (a working copy of commit c43ca77), `ring_noise` printed 25.5 to 27.1 ppm (fast) and 27.1 to 28.5 ppm (slow) at the four corners, within the budget. The same legs nearly doubled the fast ring frequency and raised the jitter estimate to 0.067 to 0.093%, past its row, as the note "Ring frequency with the long starving legs" describes, so the stage keeps its former legs and the bias noise stays above its budget.
