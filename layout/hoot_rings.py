@@ -269,29 +269,35 @@ def buffer_body():
     return cell
 
 
-# One row: dummy, 17 stages and the tap buffer, with the ring's lines
+# Tie off a dummy stage: input, fast and clr to vss, fast_b and set_b to vdd
+def tie_off(cell, x):
+    box(cell, "Metal1", x + X_FAST - 0.1, Y_FAST, x + X_FAST + 0.1, Y_SIGNAL + 0.1)
+    box(cell, "Metal1", x + X_FAST - 0.1, Y_SIGNAL - 0.1, x + X_IN, Y_SIGNAL + 0.1)
+    via2(cell, x + X_IN, Y_SIGNAL)
+    box(cell, "Metal3", x + X_IN - 0.155, Y_VSS_VIA, x + X_IN + 0.155, Y_SIGNAL)
+    stack_m1_m3(cell, x + X_IN, Y_VSS_VIA)
+    stack_m1_m3(cell, x + X_FAST_B, Y_FAST_B)
+    box(cell, "Metal3", x + X_FAST_B - 0.155, Y_FAST_B, x + X_FAST_B + 0.155, Y_VDD_VIA)
+    stack_m1_m3(cell, x + X_FAST_B, Y_VDD_VIA)
+    stack_m1_m3(cell, x + X_HOLD_PIN, Y_VSS_VIA)
+    stack_m1_m3(cell, x + X_HOLD_PIN, Y_VDD_VIA)
+
+
+# One row: dummy, 17 stages, dummy and the tap buffer, with the ring's lines
 def ring_row(body, buffer):
     cell = layout.create_cell("hoot_ring_row")
-    for index in range(18):
+    for index in range(19):
         cell.insert(pya.DCellInstArray(body.cell_index(), pya.DTrans(pya.DVector(index * PITCH, 0))))
-    cell.insert(pya.DCellInstArray(buffer.cell_index(), pya.DTrans(pya.DVector(18 * PITCH, 0))))
+    cell.insert(pya.DCellInstArray(buffer.cell_index(), pya.DTrans(pya.DVector(19 * PITCH, 0))))
 
     # Run the state and hold lines over the ring stages
     start, end = PITCH, 18 * PITCH
     for y in (Y_HOLD, Y_FAST, Y_FAST_B, Y_HOLD_B):
         box(cell, "Metal2", start, y - 0.15, end, y + 0.15)
 
-    # Tie off the dummy: input, fast and clr to vss, fast_b and set_b to vdd
-    box(cell, "Metal1", X_FAST - 0.1, Y_FAST, X_FAST + 0.1, Y_SIGNAL + 0.1)
-    box(cell, "Metal1", X_FAST - 0.1, Y_SIGNAL - 0.1, X_IN, Y_SIGNAL + 0.1)
-    via2(cell, X_IN, Y_SIGNAL)
-    box(cell, "Metal3", X_IN - 0.155, Y_VSS_VIA, X_IN + 0.155, Y_SIGNAL)
-    stack_m1_m3(cell, X_IN, Y_VSS_VIA)
-    stack_m1_m3(cell, X_FAST_B, Y_FAST_B)
-    box(cell, "Metal3", X_FAST_B - 0.155, Y_FAST_B, X_FAST_B + 0.155, Y_VDD_VIA)
-    stack_m1_m3(cell, X_FAST_B, Y_VDD_VIA)
-    stack_m1_m3(cell, X_HOLD_PIN, Y_VSS_VIA)
-    stack_m1_m3(cell, X_HOLD_PIN, Y_VDD_VIA)
+    # Tie off the dummies at both row ends
+    tie_off(cell, 0)
+    tie_off(cell, 18 * PITCH)
 
     # Connect the ring stages: state lines, hold devices by parity, output to the next input
     for stage in range(17):
@@ -304,22 +310,24 @@ def ring_row(body, buffer):
         else:
             stack_m1_m3(cell, x + X_HOLD_PIN, Y_VSS_VIA)
             via2(cell, x + X_HOLD_PIN, Y_HOLD_B)
-        box(cell, "Metal2", x + X_OUT, Y_SIGNAL - 0.15, x + PITCH + X_IN, Y_SIGNAL + 0.15)
+        if stage < 16:
+            box(cell, "Metal2", x + X_OUT, Y_SIGNAL - 0.15, x + PITCH + X_IN, Y_SIGNAL + 0.15)
 
-    # Close the ring on Metal4, away from the other row
-    first, last = PITCH + X_IN, 17 * PITCH + X_OUT
-    for x in (first, last):
+    # Close the ring on Metal4, away from the other row, and carry the last output
+    # over the right dummy to the tap buffer on the same track
+    first, last, tap_in = PITCH + X_IN, 17 * PITCH + X_OUT, 19 * PITCH + 0.7
+    for x in (first, last, tap_in):
         via2(cell, x, Y_SIGNAL)
         box(cell, "Metal3", x - 0.155, Y_SIGNAL, x + 0.155, Y_RETURN)
         via3(cell, x, Y_RETURN)
-    box(cell, "Metal4", first, Y_RETURN - 0.15, last, Y_RETURN + 0.15)
+    box(cell, "Metal4", first, Y_RETURN - 0.15, tap_in, Y_RETURN + 0.15)
     return cell
 
 
 # The pair: ring 1 above, ring 2 mirrored below, grounded shield between
 def ring_pair(row):
     cell = layout.create_cell("hoot_rings")
-    width = 18 * PITCH + BUFFER_WIDTH
+    width = 19 * PITCH + BUFFER_WIDTH
     half_gap = SHIELD_GAP / 2
     cell.insert(pya.DCellInstArray(row.cell_index(), pya.DTrans(pya.DVector(0, half_gap))))
     cell.insert(pya.DCellInstArray(row.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(0, -half_gap))))
@@ -354,7 +362,7 @@ def ring_pair(row):
             text = name % ring if "%" in name else name + str(ring)
             x = 0.3 if name in ("vbn", "vbp") else PITCH + 0.3
             label(cell, "Metal2", text, x, base + sign * y)
-        label(cell, "Metal2", "r%d" % ring, 18 * PITCH + 2.26, base + sign * Y_FAST_B)
+        label(cell, "Metal2", "r%d" % ring, 19 * PITCH + 2.26, base + sign * Y_FAST_B)
     label(cell, "Metal1", "vdd", 0.3, top)
     label(cell, "Metal1", "vss", 0.3, 0)
     return cell

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {matched pair: two rows of 17 stages with a grounded shield between them in layout} 0 -200 0 0 0.2 0.2 {}
-T {row-end dummies, tied off: fast legs off, input low, hold devices off} -500 120 0 0 0.2 0.2 {}
+T {row-end dummies, one at each end of each row, tied off: fast legs off, input low, hold devices off} -500 120 0 0 0.2 0.2 {}
 C {hoot_stage.sym} -400 0 0 0 {name=dummy1 spiceprefix=X}
 C {lab_pin.sym} -480 0 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=dummy1_out}
@@ -64,3 +64,25 @@ C {ipin.sym} -500 -280 0 0 {name=p13 lab=hold1}
 C {ipin.sym} -500 -250 0 0 {name=p14 lab=hold1_b}
 C {ipin.sym} -300 -280 0 0 {name=p15 lab=hold2}
 C {ipin.sym} -300 -250 0 0 {name=p16 lab=hold2_b}
+C {hoot_stage.sym} -400 250 0 0 {name=dummy3 spiceprefix=X}
+C {lab_pin.sym} -480 250 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} -320 250 0 0 {name=l40 lab=dummy3_out}
+C {lab_pin.sym} -480 230 0 0 {name=l41 lab=vbn1}
+C {lab_pin.sym} -480 270 0 0 {name=l42 lab=vbp1}
+C {lab_pin.sym} -430 190 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} -370 190 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} -400 190 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} -400 310 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} -320 230 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} -320 270 0 0 {name=l48 lab=vdd}
+C {hoot_stage.sym} 1000 250 0 0 {name=dummy4 spiceprefix=X}
+C {lab_pin.sym} 920 250 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1080 250 0 0 {name=l50 lab=dummy4_out}
+C {lab_pin.sym} 920 230 0 0 {name=l51 lab=vbn2}
+C {lab_pin.sym} 920 270 0 0 {name=l52 lab=vbp2}
+C {lab_pin.sym} 970 190 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1030 190 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1000 190 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1000 310 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 1080 230 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1080 270 0 0 {name=l58 lab=vdd}
