@@ -109,7 +109,7 @@ The converter on transistors at four corners was then reviewed with its benches 
      - The rings have no reset, so nothing keeps them from starting with three travelling edges.
      - high
      - Core input ``en``. While it is low, a small hold device on every ring node sets the even nodes low and the odd nodes high, so each ring rests with its one edge at stage 0 and restarts from there.
-     - Rows ``start_one_edge_ring1`` and ``start_one_edge_ring2`` at every corner, and ``start_one_edge_ring1_mismatch`` and ``start_one_edge_ring2_mismatch`` over 10 mismatch samples, from the rise of ``en`` after a fast and a slow supply ramp (``startup``).
+     - Rows ``start_one_edge_ring1`` and ``start_one_edge_ring2`` at every corner, and ``start_one_edge_ring1_mismatch`` and ``start_one_edge_ring2_mismatch`` over 10 mismatch samples, from the rise of ``en`` after a fast and a slow supply ramp (``startup``), and for the mismatch rows after a start, a drop of ``en`` with ring 1's last node mid-swing and a restart (``start_en``).
    * - 13
      - ``rings`` costs 11 CPU minutes a run because it also simulates the inverter-limited pair at reltol 1e-4, and the long benches use gear, where trapezoidal integration gave the same edge times for 42 instead of 73 CPU seconds per simulated microsecond in the review's runs.
      - high
@@ -124,12 +124,12 @@ The converter on transistors at four corners was then reviewed with its benches 
      - ``bias_noise_ppm`` is 41.6 ppm in the fast state at ``tt``, above the budget, and it is the largest term of the SNDR budget.
      - high
      - A budget of 30 ppm in both states at every corner, met with larger mirror area.
-     - ``ring_noise`` prints both states at every corner. The budget is not met yet (33 to 38 ppm), which ``signoff/pending`` lists as ``review_bias_noise``.
+     - ``ring_noise`` prints both states at every corner. The budget is not met yet (33 to 38 ppm), which ``signoff/pending`` lists as ``review_bias_noise``. Longer starving legs met it but nearly doubled the fast ring frequency and missed the jitter row (``doc/notes/stage-leg-charge.md``).
    * - 16
      - The ``convert`` run with ``tin`` 40 ns late stopped with "Timestep too small", and ``agree`` will run 208 us of the same core in every CI run.
      - medium
      - Find the cause, and run the long benches' options through the late-skew case and the ramp at every corner before they are fixed.
-     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README. Trapezoidal integration stopped two of four ramps, so the long benches keep gear (``doc/notes/timestep-at-ring-edge.md``), and the risk stays listed as ``review_timestep``.
+     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README. The stops came from a NaN that the Sparse solver put into the solution, so the long benches run with KLU (``doc/notes/timestep-at-ring-edge.md``). The ramp has not yet run with KLU, so the risk stays listed as ``review_timestep``.
    * - 17
      - Over the ramp, changing time steps make the transistor rings drift about 0.3 cycle from a free-running model, which brings back the 2-count ``D2`` misses of finding 7.
      - high
