@@ -65,9 +65,9 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 * XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
 * time steps of the core. Gear stays: trap rings on the logic's input nodes and
 * stopped with "Timestep too small" in more of the long runs.
-* KLU: the default Sparse solver put a NaN into the solution now and then, and the
-* run stopped with "Timestep too small"
-.option method=gear reltol=1e-3 xtrtol=7 klu
+* Sparse, ngspice's default solver: with KLU this bench stopped at ss_cold (a NaN in
+* the solution), where Sparse went through
+.option method=gear reltol=1e-3 xtrtol=7
 .control
 set num_threads=1
 save v(r1) v(r2) v(tin2) v(tin_b) v(ck_b) v(vdd) i(vdd)

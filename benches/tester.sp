@@ -39,8 +39,8 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 * XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
 * time steps of the core. Gear stays: trap rings on the logic's input nodes and
 * stopped with "Timestep too small" in more of the long runs.
-* KLU: the default Sparse solver put a NaN into the solution now and then, and the
-* run stopped with "Timestep too small"
+* KLU: with the default Sparse solver tester stopped at ss_hot (a NaN in the
+* solution), where KLU went through
 .option method=gear reltol=1e-3 xtrtol=7 klu
 .control
 set num_threads=1

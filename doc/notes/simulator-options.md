@@ -1,6 +1,6 @@
 # Simulator options
 
-The long benches of the core with its logic (`convert`, `tester`, `ramp`) use gear at reltol 1e-3 with a truncation tolerance of 7 and the KLU solver (`.option method=gear reltol=1e-3 xtrtol=7 klu`). The other benches keep ngspice's default Sparse solver, because ngspice 45 runs no `.noise` analysis with KLU. The benches whose frequencies a row judges keep reltol 1e-4 from the configuration's header: `rings` integrates with trap and `pair` with gear. `startup` and `start_en` use gear at reltol 1e-4, because at reltol 1e-3 the bias bank's restart after `en` rises stopped it with "Timestep too small" at node `iref` (at `ss_cold` and in one mismatch sample at `tt`).
+The long benches of the core with its logic (`convert`, `tester`, `ramp`) use gear at reltol 1e-3 with a truncation tolerance of 7 (`.option method=gear reltol=1e-3 xtrtol=7`), and `tester` adds the KLU solver. The other benches keep ngspice's default Sparse solver; ngspice 45 runs no `.noise` analysis with KLU. The benches whose frequencies a row judges keep reltol 1e-4 from the configuration's header: `rings` integrates with trap and `pair` with gear. `startup` and `start_en` use gear at reltol 1e-4, because at reltol 1e-3 the bias bank's restart after `en` rises stopped it with "Timestep too small" at node `iref` (at `ss_cold` and in one mismatch sample at `tt`).
 
 ## Cost
 
@@ -18,6 +18,6 @@ The device load took 91% of the analysis time in each run. At reltol 1e-3 both m
 
 Trap was tried first as the long-bench set, because it costs two thirds of gear. It went through `convert` at `tt` and the late and early skew runs at `tt` and `ss_cold`, but the 100-period ramp (52.05 us) stopped with "Timestep too small" at two of four corners. Trap with a truncation tolerance of 3 stopped at `ff_hot` too, and damped trap (`xmu=0.4`) stopped after 0.87 us. In each of these runs every node sat in a two-step oscillation of trap (about 0.1 to 7 mV on `r1` and `r2`, and up to 0.1 V on `tin_b` after its edge), and the step collapsed on the next edge of `r1`. The note on the time step at a ring edge lists the runs.
 
-Gear at the same tolerances went through the ramp at `ff_hot` where trap stopped, and the runs recorded in the README. It has stopped once, in the late-skew `convert` at `tt` on the circuits before the enable was added, so it is the more robust of the two sets but not proven safe. Every one of these stops, and the stop of `tester` at `ss_hot` in CI, came with the Sparse solver, which ngspice used by default. With `set ngdebug` the stop of `tester` showed a NaN in the Newton solution, and with KLU the same decks went through, as the note on the time step at a ring edge lists. Side by side, the KLU run reached 11.25 us in 12.7 minutes and the Sparse run stopped at 11.19 us after 13.7 minutes (wall time, one thread each).
+Gear at the same tolerances went through the ramp at `ff_hot` where trap stopped, and the runs recorded in the README. It has stopped once, in the late-skew `convert` at `tt` on the circuits before the enable was added, so it is the more robust of the two sets but not proven safe. Every one of these stops came from a NaN in the Newton solution, with either solver, as the note on the time step at a ring edge lists. No option set is proven safe.
 
 `rings` at `tt` with trap at reltol 1e-4 took 108 to 136 CPU s (under load), against 6 to 11 minutes for the old bench with the inverter-limited pair and gear. The inverter-limited pair runs alone in `rings_limit`, outside CI (64 CPU s at `ss_cold`).

@@ -37,7 +37,7 @@ These runs were made on commit f411844 (the enable and the hold devices added, t
 
 The deterministic gear failure at 7.88656 us (the circuits of commit eaad564) was rerun with d_cosim's input queue raised from 128 to 100,000 entries and stopped at the same point, so a queue overflow, which makes d_cosim cut the step, is not the cause. With the logic's input threshold split into a band (0.45 to 0.55 of the supply), with 50 ps bridge delays, or with a 100 ps d_cosim delay, the same deck went past the point, as every change of the step sequence has done.
 
-## NaN in the solution with the Sparse solver
+## NaN in the Newton solution
 
 `tester` at `ss_hot` stopped with "Timestep too small" (step 6.25e-22 s, cause unrecorded) at 12.3301 us in CI on commit c43ca77, and the same run here stopped at the same time, so the failure is repeatable. The runs below used that commit's circuits at `ss_hot`, one thread each. The first line is `signoff sim signoff/hoot.toml tester --corner ss_hot --samples 0`; the others are its deck run with ngspice in a scratch folder and stopped shortly after the time of interest.
 
@@ -52,12 +52,12 @@ The deterministic gear failure at 7.88656 us (the circuits of commit eaad564) wa
 | delay 10 ps, to 12.45 us | KLU | went through |
 | `tester`, delay 1 ns, whole bench | KLU | went through, `count_error` 0.686 counts |
 
-The collapse comes from a NaN in the Newton solution, which ngspice reports at the first node it checks (`iref`) and which no smaller step removes. With d_cosim's output delay longer than the largest step, d_cosim never cuts back an accepted step, and the run still stopped, so d_cosim's breakpoints are not the cause. The `r1` and `r2` edge times of the Sparse and KLU runs with the 1 ns delay agreed within 0.36 ns after 11.09 us (0.003%). Where in the factorisation the NaN arises was not traced.
+With d_cosim's output delay longer than the largest step, d_cosim never cuts back an accepted step, and the run still stopped, so d_cosim's breakpoints are not the cause. ngspice checks the nodes in order and names only the first NaN it meets, so `iref` (the first node after the supply) says nothing about where the NaN arose.
 
-Fix: the long benches of the core with its logic (`convert`, `tester`, `ramp`) use the KLU solver (`klu` in their own options). The other benches keep Sparse, because ngspice 45 runs no `.noise` analysis with KLU, and no run of theirs has stopped this way. d_cosim keeps its 10 ps delay.
+KLU is not the cure either. In the CI run of commit 3313bc7 (`.ci/run` in a fresh clone, drawn pair with its second dummies, `convert` and `tester` with KLU), `convert` at `ss_cold` stopped at 5.05437 us as `r1` began to rise, and its deck with `set ngdebug` showed the same NaN. The same deck went past 5.2 us with Sparse, with KLU and `xtrtol=3`, and with KLU and `rshunt=1e12`. The kit's PSP103 source has no `$limit`, so ngspice applies no voltage limiting to the MOSFETs' Newton iterates, and a step that carries a whole `r1` edge may take an iterate far enough out to overflow. That is a likely cause, not a traced one.
 
 ## Cause and status
 
-Each stop ended with Newton failing even at the smallest step (5e-21 s) with no node named ("cause unrecorded"). The runs with `set ngdebug` show why: the Sparse solver had put a NaN into the solution, so every smaller step failed too. Every change that alters the step sequence (trap, `xtrtol=3`, removing d_cosim or a bridge) moves the point at which that happens, which is why each of them once seemed to help.
+Each stop ended with Newton failing even at the smallest step with no node named, because a NaN had entered the Newton solution, so every smaller step failed too. Every change that alters the step sequence (trap, `xtrtol=3`, the solver, removing d_cosim or a bridge) moves the point at which that happens, which is why each of them once seemed to help.
 
-Fix: the long benches use KLU and keep gear at reltol 1e-3 and xtrtol 7. The runs with KLU went through every point at which Sparse had stopped. The 100-period ramp at the four corners has not yet run with KLU, so `review_timestep` stays listed in `signoff/pending` until it has.
+Status: open. `convert` keeps Sparse and `tester` uses KLU, each the solver with which its run went through on the current circuits at the corner where the other had stopped. That is a choice from runs, not a fix, so `review_timestep` stays listed in `signoff/pending`.
