@@ -19,11 +19,11 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
 
 ## Results
 
-The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from one run of `.ci/run` in a fresh clone of commit 3313bc7 (called the CI run of 3313bc7 below), whose circuits and simulator options are those of this commit.
+The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 0af6911 (called the CI run of 0af6911 below), whose circuits and simulator options are those of this commit. The earlier CI run of 3313bc7 (the same circuits, `convert` with KLU) gave the same figures to their printed digits wherever both runs finished.
 
 ![The drawn ring pair](doc/hoot_rings.png)
 
-Each row of the drawn pair holds a tied-off dummy stage, the 17 stages of its ring, a second dummy and the tap buffer, and a grounded shield runs between the rows. The drawn pair alone (`signoff run signoff/hoot_rings.toml`, extracted, bench `pair`) ends in `SIGNOFF PASS`: zero DRC errors, an LVS match of `hoot_rings` (388 devices) and `hoot_stage` (10 devices), and the lowest frequency at each corner below. `hoot_stage` covers 142.0 um2 and `hoot_rings` 5,524 um2. Each ring node carries 5.65 to 5.67 fF of wiring (15.27 fF on `n16`, which has the return wire).
+Each row of the drawn pair holds a tied-off dummy stage, the 17 stages of its ring, a second dummy and the tap buffer, and a grounded shield runs between the rows. The drawn pair alone (`signoff run signoff/hoot_rings.toml`, extracted, bench `pair`) ended in `SIGNOFF PASS` in both CI runs: zero DRC errors, an LVS match of `hoot_rings` (388 devices) and `hoot_stage` (10 devices), and the lowest frequency at each corner below. `hoot_stage` covers 142.0 um2 and `hoot_rings` 5,524 um2. Each ring node carries 5.65 to 5.67 fF of wiring (15.27 fF on `n16`, which has the return wire).
 
 | Figure | Limit | `tt` | `ss_cold` | `ff_hot` |
 |---|---|---|---|---|
@@ -48,16 +48,16 @@ The core's benches (extracted pair, schematic leaf cells) gave:
 | Ring 1 slow / fast (MHz) | at least 12 | 19.18 / 31.17 | 19.81 / 30.43 | 21.16 / 32.26 | 16.12 / 26.72 | `rings` |
 | Ring 2 slow / fast (MHz) | at least 12 | 19.15 / 31.22 | 19.78 / 30.48 | 21.14 / 32.28 | 16.08 / 26.77 | `rings` |
 | Fast over slow, lower ring | at least 1.3 | 1.625 | 1.536 | 1.525 | 1.658 | `rings` |
-| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 151.5 | 223.9 | 182.8 | timed out | `startup` |
-| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 31.10 | 30.45 | 32.20 | timed out | `startup` |
-| Settling to 0.1% after `en` rises, ring 1 / ring 2 (ns) | | 2425 / 2424 | 2372 / 2372 | 2950 / 2950 | timed out | `startup` |
-| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.032 | 0.0026 | 0.041 | timed out | `startup` |
-| Samples that disagree with the waveforms | 0 | timed out | stopped (NaN) | 0 of 24 | 0 of 24 | `convert` with KLU |
-| Analog power (uW) | at most 150 at `tt` | timed out | 77.7 | 87.3 | 158.0 | `convert` with KLU |
-| Smallest write-to-load margin (ns) | | timed out | stopped | 153.9 | 132.2 | `convert` with KLU |
-| Tester counts against frequency times window (16-period hold) | within 1 count | timed out | timed out | timed out | 0.11 | `tester` with KLU |
+| Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 151.5 | 223.9 | 182.8 | 109.2 | `startup` |
+| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 31.10 | 30.45 | 32.20 | 28.71 | `startup` |
+| Settling to 0.1% after `en` rises, ring 1 / ring 2 (ns) | | 2425 / 2424 | 2372 / 2372 | 2950 / 2950 | 2534 / 2534 | `startup` |
+| Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.032 | 0.0026 | 0.041 | 0.66 | `startup` |
+| Samples that disagree with the waveforms | 0 | stopped (NaN) | 0 of 24 | 0 of 24 | 0 of 24 | `convert` |
+| Analog power (uW) | at most 150 at `tt` | stopped | 77.7 | 87.3 | 158.0 | `convert` |
+| Smallest write-to-load margin (ns) | | stopped | 147.5 | 154.1 | 132.1 | `convert` |
+| Tester counts against frequency times window (16-period hold) | within 1 count | 0.36 | 0.09 | stopped (NaN) | 0.11 | `tester` |
 
-The CI run of 3313bc7 ran on a machine that was also running the drawn pair's configuration (three more runs, an arrangement since dropped) and two other simulations, so some runs outlived their time-outs, which are now longer (60 minutes for `startup` and `convert`, 75 for `tester`). The `convert` run at `ss_cold` stopped at 5.05437 us with a NaN in the Newton solution (see Time-step failures under Recorded runs); `convert` now keeps Sparse, with which the same deck went past that point. Other runs of the same circuits fill some of the gaps: `convert` at `ss_hot` with KLU gave 0 bad samples of 24 and 87.3 uW (`signoff sim`, commit f7be49c, pair without the second dummies), and `tester` at `ss_hot` with KLU gave 0.69 counts (commit c43ca77 with a 1 ns d_cosim delay, pair without the second dummies). At `tt` the last `convert` run on record gave 114.7 uW (`make skew`, commit 648cade).
+Two long runs of the CI run of 0af6911 stopped with "Timestep too small" on a NaN in the Newton solution: `convert` at `tt` at 7.13609 us and `tester` at `ss_hot` at 21.2363 us, during the shift-out (see Time-step failures under Recorded runs). So rows `function_tt`, `function` (at `tt`), `power` and `tester_counts` (at `ss_hot`) gave no value there and CI failed. Other runs of the same circuits fill those cells: `tester` at `ss_hot` with KLU gave 0.69 counts (commit c43ca77 with a 1 ns d_cosim delay, pair without the second dummies), and the last `convert` at `tt` that finished gave 0 bad samples and 114.7 uW (`make skew`, commit 648cade, schematic pair).
 
 Over 10 mismatch samples at `tt`, `rings` gave `f_min_mhz` 19.09 to 19.18 and `ratio_min` 1.623 to 1.628 (rows `f_min_mismatch` and `ratio_mismatch` met), and `start_en` gave 26.9 to 27.9 MHz for ring 1 and 26.5 to 27.9 MHz for ring 2, the faster of the start 500 ns after `en` rises and the restart after a drop with `n16` mid-swing (rows `start_one_edge_ring1_mismatch` and `start_one_edge_ring2_mismatch` met; a three-edge start runs near 87 MHz). The frequencies are below the settled 31 MHz of `startup` because the bias lines have not settled 500 ns after `en`.
 
@@ -77,7 +77,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and then on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 3313bc7 (a fresh clone with an empty `HOME`, which then ran the two configurations side by side) ended in `SIGNOFF FAIL` after 87 minutes (5,222 s): `signoff/hoot_rings.toml` passed, but in `signoff/hoot.toml` five long runs outlived their time-outs and `convert` at `ss_cold` stopped on a NaN, as the results above describe. Its long benches took 25 to 50 minutes a run with 12 to 13 runs on the 8 cores, so CI takes well over the 45 minutes that it aims at. The runs of every bench at every corner and sample add up to about 450 CPU minutes, so even a perfectly packed run on 8 cores would take about an hour. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027) on machines of different speed.
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and then on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 0af6911 (a fresh clone with an empty `HOME`) ended in `SIGNOFF FAIL` for `signoff/hoot.toml` after 51 minutes (3,061 s), because of the two stops above, and `signoff/hoot_rings.toml` then ended in `SIGNOFF PASS` after 301 s more. The whole run took 57 minutes (3,403 s). Every other row was met or is listed in `signoff/pending`, and the planted circuit fault was caught. The CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes (5,222 s) and failed on time-outs and one stop. The runs of every bench at every corner and sample add up to about 350 CPU minutes, so even a well packed run takes close to 50 minutes on 8 cores, past the 45 minutes that CI aims at. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
 
 ## Layout of the repository
 
@@ -96,17 +96,17 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 | Bench | What runs | Figures | CPU time at one corner |
 |---|---|---|---|
-| `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 326 to 367 s |
-| `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 73 to 86 s |
-| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-4 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 1,449 to 1,659 s, and over 1,800 s at `ff_hot` |
-| `start_en` | core in tester mode with both rings forced fast: a 100 ns supply ramp, `en` rising 100 ns after it, a drop of `en` 500 ns later as ring 1's `n16` rises through mid-rail, and a restart at 1 us, gear at reltol 1e-4; it carries the ten mismatch samples of the one-edge rows | `start_ns`, `restart_ns`, each ring's frequency after each start, `start_f1_mhz` and `start_f2_mhz` (the faster start) | 399 to 493 s at `tt` (ten samples) |
-| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | 2,338 and 2,385 s (`ss_hot`, `ff_hot`), over 2,400 s at `tt` |
-| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | 2,936 s at `ff_hot`, over 3,000 s at the other corners |
-| `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 495 to 560 s |
+| `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 102 to 112 s, and up to 321 s for mismatch samples that ran beside the long benches |
+| `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 24 to 28 s |
+| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-4 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 774 to 864 s |
+| `start_en` | core in tester mode with both rings forced fast: a 100 ns supply ramp, `en` rising 100 ns after it, a drop of `en` 500 ns later as ring 1's `n16` rises through mid-rail, and a restart at 1 us, gear at reltol 1e-4; it carries the ten mismatch samples of the one-edge rows | `start_ns`, `restart_ns`, each ring's frequency after each start, `start_f1_mhz` and `start_f2_mhz` (the faster start) | 307 to 361 s at `tt` (ten samples) |
+| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | 1,063 to 1,086 s |
+| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | 1,716 to 1,900 s |
+| `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 273 to 289 s |
 | `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,900 s |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
-The times are wall times of single-thread runs (ngspice's analysis time for `start_en`) in the CI run of 3313bc7, in which 12 to 13 runs shared the 8 cores, so each run got about two thirds of a core. The long benches of the core with its logic use gear at reltol 1e-3 and a truncation tolerance of 7, and `doc/notes/simulator-options.md` gives the measurements behind that choice. Every bench except `ring_noise` is above the plan's CPU budget, `startup` (3 minutes planned) most of all, because its fast ramp runs 3.5 us of both rings at reltol 1e-4 with 0.25 ns steps.
+The times are wall times of single-thread runs (ngspice's analysis time for `start_en`) in the CI run of 0af6911, in which 8 to 10 runs shared the 8 cores. The long benches of the core with its logic use gear at reltol 1e-3 and a truncation tolerance of 7, and `doc/notes/simulator-options.md` gives the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is far above it, because its fast ramp runs 3.5 us of both rings at reltol 1e-4 with 0.25 ns steps, and `convert` and `tester` are above theirs (13 and 21 minutes).
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
@@ -126,7 +126,7 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **Inverter-limited rings (finding 3).** `signoff sim records/hoot_records.toml rings_limit --corner ss_cold --samples 0` (one corner of `make rings-limit`) ran on the schematic pair of commit f411844: 87.3 MHz with the starving sources bypassed, 2.9 times the fast state of the extracted pair at `ss_cold` (30.5 MHz), against the plan's 1.5.
 
-**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. With `set ngdebug`, the stops showed a NaN in the Newton solution, with ngspice's default Sparse solver and with KLU alike. Its origin is not traced, so the risk is listed in `signoff/pending` (`review_timestep`). `convert` keeps Sparse and `tester` uses KLU, because with those solvers the runs went through on the current circuits where the other solver had stopped.
+**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. With `set ngdebug`, the stops showed a NaN in the Newton solution, with ngspice's default Sparse solver and with KLU alike. Its origin is not traced, and no option set is known to be safe, so the risk is listed in `signoff/pending` (`review_timestep`). `convert` keeps Sparse and `tester` uses KLU, but the CI run of 0af6911 stopped `convert` at `tt` and `tester` at `ss_hot` even so.
 
 **Pulling of ring 1 by ring 2 (finding 10 of the project's own review).** `make pulling` runs the extracted pair at `tt` with both rings slow, reltol 1e-5 and 5 Ohm in the supply, and prints the largest change of ring 1's frequency against ring 2's phase: 372 ppm, against 173 ppm from a control run in which nothing joins the rings. The control's scatter shows that 0.6 us does not settle a ring started from an initial condition, so the figure holds only to about a factor of two.
 

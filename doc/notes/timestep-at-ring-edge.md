@@ -60,4 +60,6 @@ KLU is not the cure either. In the CI run of commit 3313bc7 (`.ci/run` in a fres
 
 Each stop ended with Newton failing even at the smallest step with no node named, because a NaN had entered the Newton solution, so every smaller step failed too. Every change that alters the step sequence (trap, `xtrtol=3`, the solver, removing d_cosim or a bridge) moves the point at which that happens, which is why each of them once seemed to help.
 
-Status: open. `convert` keeps Sparse and `tester` uses KLU, each the solver with which its run went through on the current circuits at the corner where the other had stopped. That is a choice from runs, not a fix, so `review_timestep` stays listed in `signoff/pending`.
+The CI run of commit 0af6911 (`convert` with Sparse, `tester` with KLU) stopped twice more: `convert` at `tt` at 7.13609 us and `tester` at `ss_hot` at 21.2363 us, during the shift-out. The other six long runs went through. Two points in 8 runs of 14 to 22 us each is about one stop per 70 us simulated, with either solver.
+
+Status: open. No option set is known to be safe, and the NaN is not traced to a device or a line of ngspice. `signoff/pending` lists it as `review_timestep`. The next steps are to find the first device whose evaluation returns a NaN (a build of ngspice that checks each device's outputs, or the failing deck cut down around `r1` and the logic's bridges) and to mend that, rather than to choose options by the runs that went through.
