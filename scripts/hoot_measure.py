@@ -32,14 +32,23 @@ def read_wrdata(path):
     return columns
 
 
-def crossings(time, value, level, rising=True):
-    """Times at which value crosses level in one direction, linearly interpolated."""
-    found = []
+def crossing_steps(time, value, level, rising=True):
+    """Indices of the time points that end each step in which value crosses level."""
+    steps = []
     for i in range(1, len(time)):
         before, after = value[i - 1], value[i]
         if rising and before < level <= after or not rising and before > level >= after:
-            fraction = (level - before) / (after - before)
-            found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
+            steps.append(i)
+    return steps
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    found = []
+    for i in crossing_steps(time, value, level, rising):
+        before, after = value[i - 1], value[i]
+        fraction = (level - before) / (after - before)
+        found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
     return found
 
 
@@ -49,12 +58,7 @@ def sampled_crossings(time, value, level, rising=True):
     The logic's input bridge compares each accepted time point with its threshold, so
     two signals that cross within one time step change together at the logic.
     """
-    found = []
-    for i in range(1, len(time)):
-        before, after = value[i - 1], value[i]
-        if rising and before < level <= after or not rising and before > level >= after:
-            found.append(time[i])
-    return found
+    return [time[i] for i in crossing_steps(time, value, level, rising)]
 
 
 def value_at(time, value, when):
