@@ -40,11 +40,16 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 * XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
 * time steps of the core. Gear stays: trap rings on the logic's input nodes and
 * stopped with "Timestep too small" in more of the long runs.
+* step cap 0.2 ns: PSP103 has no Newton limiting, so a step that carries a fast edge can
+* throw an iterate tens to hundreds of volts past the rails; past a few hundred volts the
+* model's exponentials overflow and the NaN that follows ends the run. The cap keeps the
+* iterates within about 12 V of the rails for 17% more iterations
+* (note timestep-at-ring-edge)
 .option method=gear reltol=1e-3 xtrtol=7
 .control
 set num_threads=1
 save v(r1) v(r2) v(tin2) v(tin_b) v(ck_b)
-tran 0.5n 52.05u uic
+tran 0.2n 52.05u 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

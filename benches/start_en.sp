@@ -40,8 +40,8 @@ rck low ck 1k
 rforce1 low force1 1k
 rforce2 low force2 1k
 
-* reltol 1e-4 from the header, as in the full start-up bench
-.option method=gear xtrtol=7
+* long-bench option set, with the long benches' step cap of 0.2 ns in the tran line
+.option method=gear reltol=1e-3 xtrtol=7
 
 .control
 set wr_singlescale
@@ -54,7 +54,7 @@ save v(vdd) v(en) v(r1) v(r2) v(xcore.xrings.xring1_n16) v(xcore.xrings.xring2_n
 * returns, because a run that ends or aborts returns too. The drop path is raised again
 * 50 ns before the scheduled restart at 1 us, and the run ends 500 ns after it.
 stop when time gt 700n
-tran 0.5n 1.5u uic
+tran 0.2n 1.5u 0 0.2n uic
 let last = length(time) - 1
 let live = time[last] gt 700n and time[last - 1] le 700n
 let level = v(vdd)[last]

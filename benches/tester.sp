@@ -39,13 +39,17 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 * XSPICE lowers trtol to 1 when A devices are present, which more than doubles the
 * time steps of the core. Gear stays: trap rings on the logic's input nodes and
 * stopped with "Timestep too small" in more of the long runs.
-* KLU: with the default Sparse solver tester stopped at ss_hot (a NaN in the
-* solution), where KLU went through
-.option method=gear reltol=1e-3 xtrtol=7 klu
+* Sparse, ngspice's default solver
+* step cap 0.2 ns: PSP103 has no Newton limiting, so a step that carries a fast edge can
+* throw an iterate tens to hundreds of volts past the rails; past a few hundred volts the
+* model's exponentials overflow and the NaN that follows ends the run. The cap keeps the
+* iterates within about 12 V of the rails for 17% more iterations
+* (note timestep-at-ring-edge)
+.option method=gear reltol=1e-3 xtrtol=7
 .control
 set num_threads=1
 save v(r1) v(r2) v(ck_b) v(sclk) v(sdo) v(force1) v(force2)
-tran 0.5n 21.9u uic
+tran 0.2n 21.9u 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -129,7 +129,7 @@ The converter on transistors at four corners was then reviewed with its benches 
      - The ``convert`` run with ``tin`` 40 ns late stopped with "Timestep too small", and ``agree`` will run 208 us of the same core in every CI run.
      - medium
      - Find the cause, and run the long benches' options through the late-skew case and the ramp at every corner before they are fixed.
-     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README. The stops come from a NaN in the Newton solution with either solver (``doc/notes/timestep-at-ring-edge.md``). Its origin is not traced, so the risk stays listed as ``review_timestep``.
+     - ``make skew`` at ``tt`` and ``ss_cold`` and ``make ramp`` at the four corners, recorded in the README. The stops come from Newton iterates thrown far past the rails, which the kit's PSP103 does not limit, until a NaN ends the run (``doc/notes/timestep-at-ring-edge.md``, traced under gdb). The long benches cap the step at 0.2 ns, which keeps the iterates near the rails in the measured runs but does not bound them, so the risk stays listed as ``review_timestep``.
    * - 17
      - Over the ramp, changing time steps make the transistor rings drift about 0.3 cycle from a free-running model, which brings back the 2-count ``D2`` misses of finding 7.
      - high

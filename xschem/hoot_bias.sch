@@ -166,76 +166,175 @@ C {lab_pin.sym} 460 530 0 0 {name=l115 lab=boost}
 C {lab_pin.sym} 420 560 0 0 {name=l116 lab=boost_b}
 C {lab_pin.sym} 460 590 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 460 560 0 0 {name=l118 lab=vss}
-T {boost: the line resistors are bypassed, and 60 to 170 uA (over the corners) flows into each side} 600 400 0 0 0.2 0.2 {}
-T {through rhigh 1u x 5u (N) and 1u x 4u (P); short-gate diodes 8u/1u and 300u/1u take it near the} 600 420 0 0 0.2 0.2 {}
-T {final voltages at tt; wide switches (10u) in the diode paths keep their drop small} 600 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 510 0 0 {name=l119 lab=iref}
-C {lab_pin.sym} 580 540 0 0 {name=l120 lab=boost}
-C {lab_pin.sym} 620 570 0 0 {name=l121 lab=vbn1}
-C {lab_pin.sym} 620 540 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 510 0 0 {name=l123 lab=iref}
-C {lab_pin.sym} 680 540 0 0 {name=l124 lab=boost}
-C {lab_pin.sym} 720 570 0 0 {name=l125 lab=vbn2}
-C {lab_pin.sym} 720 540 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 540 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 510 0 0 {name=l127 lab=vbp_ref}
-C {lab_pin.sym} 780 540 0 0 {name=l128 lab=boost}
-C {lab_pin.sym} 820 570 0 0 {name=l129 lab=vbp1}
-C {lab_pin.sym} 820 540 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=M25 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 510 0 0 {name=l131 lab=vbp_ref}
-C {lab_pin.sym} 880 540 0 0 {name=l132 lab=boost}
-C {lab_pin.sym} 920 570 0 0 {name=l133 lab=vbp2}
-C {lab_pin.sym} 920 540 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 480 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 450 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 1030 480 0 0 {name=l136 lab=boost_b}
-C {lab_pin.sym} 1070 510 0 0 {name=l137 lab=boost_n}
-C {lab_pin.sym} 1070 480 0 0 {name=l138 lab=vdd}
+T {feed_b and feed lag boost by two inverters, so that the switches open before the feeds stop and the holds} -300 700 0 0 0.2 0.2 {}
+T {take over; with one signal for both, the clamp diodes pulled the lines 40 mV low as the boost ended} -300 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 770 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} -220 800 0 0 {name=l120 lab=boost}
+C {lab_pin.sym} -180 830 0 0 {name=l121 lab=feed_b}
+C {lab_pin.sym} -180 800 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 880 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 850 0 0 {name=l123 lab=feed_b}
+C {lab_pin.sym} -220 880 0 0 {name=l124 lab=boost}
+C {lab_pin.sym} -180 910 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} -180 880 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 800 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -60 770 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} -100 800 0 0 {name=l128 lab=feed_b}
+C {lab_pin.sym} -60 830 0 0 {name=l129 lab=feed}
+C {lab_pin.sym} -60 800 0 0 {name=l130 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 880 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 850 0 0 {name=l131 lab=feed}
+C {lab_pin.sym} -100 880 0 0 {name=l132 lab=feed_b}
+C {lab_pin.sym} -60 910 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} -60 880 0 0 {name=l134 lab=vss}
+T {mirror-node boost: 50 to 175 uA (over the corners) flows into each mirror node through rhigh 1u x 5u (N)} 600 400 0 0 0.2 0.2 {}
+T {and 1u x 4u (P); short-gate diodes 10u/1u and 300u/1u take it near the final voltages;} 600 420 0 0 0.2 0.2 {}
+T {wide switches (10u) in the diode paths keep their drop small} 600 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 400 0 0 {name=M52 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1070 370 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 1030 400 0 0 {name=l136 lab=feed_b}
+C {lab_pin.sym} 1070 430 0 0 {name=l137 lab=stack_b}
+C {lab_pin.sym} 1070 400 0 0 {name=l138 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 480 0 0 {name=M26 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1070 450 0 0 {name=l139 lab=stack_b}
+C {lab_pin.sym} 1030 480 0 0 {name=l140 lab=feed_b}
+C {lab_pin.sym} 1070 510 0 0 {name=l141 lab=boost_n}
+C {lab_pin.sym} 1070 480 0 0 {name=l142 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 1050 580 0 0 {name=R6 w=1e-6 l=5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 550 0 0 {name=l139 lab=boost_n}
-C {lab_pin.sym} 1050 610 0 0 {name=l140 lab=iref}
+C {lab_pin.sym} 1050 550 0 0 {name=l143 lab=boost_n}
+C {lab_pin.sym} 1050 610 0 0 {name=l144 lab=iref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 500 0 0 {name=M27 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 470 0 0 {name=l141 lab=iref}
-C {lab_pin.sym} 1130 500 0 0 {name=l142 lab=boost}
-C {lab_pin.sym} 1170 530 0 0 {name=l143 lab=clamp_n}
-C {lab_pin.sym} 1170 500 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 580 0 0 {name=M28 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 550 0 0 {name=l145 lab=clamp_n}
-C {lab_pin.sym} 1130 580 0 0 {name=l146 lab=iref}
-C {lab_pin.sym} 1170 610 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 1170 580 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 1170 470 0 0 {name=l145 lab=iref}
+C {lab_pin.sym} 1130 500 0 0 {name=l146 lab=boost}
+C {lab_pin.sym} 1170 530 0 0 {name=l147 lab=clamp_n}
+C {lab_pin.sym} 1170 500 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 580 0 0 {name=M28 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 550 0 0 {name=l149 lab=clamp_n}
+C {lab_pin.sym} 1130 580 0 0 {name=l150 lab=iref}
+C {lab_pin.sym} 1170 610 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1170 580 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1300 500 0 0 {name=R7 w=1e-6 l=4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 470 0 0 {name=l149 lab=vbp_ref}
-C {lab_pin.sym} 1300 530 0 0 {name=l150 lab=boost_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l151 lab=boost_p}
-C {lab_pin.sym} 1280 600 0 0 {name=l152 lab=boost}
-C {lab_pin.sym} 1320 630 0 0 {name=l153 lab=vss}
-C {lab_pin.sym} 1320 600 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 1300 470 0 0 {name=l153 lab=vbp_ref}
+C {lab_pin.sym} 1300 530 0 0 {name=l154 lab=boost_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M29 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l155 lab=boost_p}
+C {lab_pin.sym} 1280 600 0 0 {name=l156 lab=feed}
+C {lab_pin.sym} 1320 630 0 0 {name=l157 lab=stack_c}
+C {lab_pin.sym} 1320 600 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 680 0 0 {name=M53 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 650 0 0 {name=l159 lab=stack_c}
+C {lab_pin.sym} 1280 680 0 0 {name=l160 lab=boost}
+C {lab_pin.sym} 1320 710 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 1320 680 0 0 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 500 0 0 {name=M30 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1440 470 0 0 {name=l155 lab=vbp_ref}
-C {lab_pin.sym} 1400 500 0 0 {name=l156 lab=boost}
-C {lab_pin.sym} 1440 530 0 0 {name=l157 lab=clamp_p}
-C {lab_pin.sym} 1440 500 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 1440 470 0 0 {name=l163 lab=vbp_ref}
+C {lab_pin.sym} 1400 500 0 0 {name=l164 lab=boost}
+C {lab_pin.sym} 1440 530 0 0 {name=l165 lab=clamp_p}
+C {lab_pin.sym} 1440 500 0 0 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 600 0 0 {name=M31 l=1u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 570 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 1400 600 0 0 {name=l160 lab=vbp_ref}
-C {lab_pin.sym} 1440 630 0 0 {name=l161 lab=clamp_p}
-C {lab_pin.sym} 1440 600 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} 1440 570 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 1400 600 0 0 {name=l168 lab=vbp_ref}
+C {lab_pin.sym} 1440 630 0 0 {name=l169 lab=clamp_p}
+C {lab_pin.sym} 1440 600 0 0 {name=l170 lab=vdd}
 T {hold the diode drains at their rails outside the boost} 1050 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 760 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 730 0 0 {name=l163 lab=clamp_n}
-C {lab_pin.sym} 1130 760 0 0 {name=l164 lab=boost_b}
-C {lab_pin.sym} 1170 790 0 0 {name=l165 lab=vss}
-C {lab_pin.sym} 1170 760 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1170 730 0 0 {name=l171 lab=clamp_n}
+C {lab_pin.sym} 1130 760 0 0 {name=l172 lab=feed_b}
+C {lab_pin.sym} 1170 790 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 1170 760 0 0 {name=l174 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 760 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 730 0 0 {name=l167 lab=clamp_p}
-C {lab_pin.sym} 1400 760 0 0 {name=l168 lab=boost}
-C {lab_pin.sym} 1440 790 0 0 {name=l169 lab=vdd}
-C {lab_pin.sym} 1440 760 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 1440 730 0 0 {name=l175 lab=clamp_p}
+C {lab_pin.sym} 1400 760 0 0 {name=l176 lab=feed}
+C {lab_pin.sym} 1440 790 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 1440 760 0 0 {name=l178 lab=vdd}
+T {line boost: each group of lines is switched onto its own boost node, fed through rhigh 1u x 2u} 600 880 0 0 0.2 0.2 {}
+T {(N, 90 to 240 uA) and 2u x 2u (P, 190 to 540 uA), and caught near the final line voltages by short-gate} 600 900 0 0 0.2 0.2 {}
+T {diodes 12u/1u and 150u/1u (60 mV short at ss_hot, 80 mV beyond at ff_hot). The lines get there within about 30 ns} 600 920 0 0 0.2 0.2 {}
+T {after en rises, so both starving legs of each ring turn on together and the rings start at speed} 600 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 940 0 0 {name=M50 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 910 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 580 940 0 0 {name=l180 lab=feed_b}
+C {lab_pin.sym} 620 970 0 0 {name=l181 lab=stack_n}
+C {lab_pin.sym} 620 940 0 0 {name=l182 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1020 0 0 {name=M44 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 990 0 0 {name=l183 lab=stack_n}
+C {lab_pin.sym} 580 1020 0 0 {name=l184 lab=feed_b}
+C {lab_pin.sym} 620 1050 0 0 {name=l185 lab=lift_n}
+C {lab_pin.sym} 620 1020 0 0 {name=l186 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 600 1120 0 0 {name=R8 w=1e-6 l=2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1090 0 0 {name=l187 lab=lift_n}
+C {lab_pin.sym} 600 1150 0 0 {name=l188 lab=line_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1120 0 0 {name=M45 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1090 0 0 {name=l189 lab=line_n}
+C {lab_pin.sym} 700 1120 0 0 {name=l190 lab=line_n}
+C {lab_pin.sym} 740 1150 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 740 1120 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=M49 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l193 lab=lift_p}
+C {lab_pin.sym} 980 1200 0 0 {name=l194 lab=feed}
+C {lab_pin.sym} 1020 1230 0 0 {name=l195 lab=stack_p}
+C {lab_pin.sym} 1020 1200 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1250 0 0 {name=M51 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 0 {name=l197 lab=stack_p}
+C {lab_pin.sym} 980 1250 0 0 {name=l198 lab=boost}
+C {lab_pin.sym} 1020 1280 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 1020 1250 0 0 {name=l200 lab=vss}
+T {stacked feed switches (M52/M26, M53/M29, M50/M44, M49/M51): each feed blocks the full supply while the} 600 1560 0 0 0.2 0.2 {}
+T {boost is off, and the stacks keep the power-down leakage near that of the bank with two single feeds.} 600 1580 0 0 0.2 0.2 {}
+T {The lower NMOS of each stack opens first, so that its midpoint is left high and settles without drawing supply current} 600 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 1100 0 0 {name=R9 w=2e-6 l=2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1070 0 0 {name=l201 lab=line_p}
+C {lab_pin.sym} 1000 1130 0 0 {name=l202 lab=lift_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1020 0 0 {name=M46 l=1u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 990 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 1100 1020 0 0 {name=l204 lab=line_p}
+C {lab_pin.sym} 1140 1050 0 0 {name=l205 lab=line_p}
+C {lab_pin.sym} 1140 1020 0 0 {name=l206 lab=vdd}
+T {vbn line switches 16u/0.13u: under 2 kOhm at ss_cold} 600 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1340 0 0 {name=M22 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1310 0 0 {name=l207 lab=line_n}
+C {lab_pin.sym} 580 1340 0 0 {name=l208 lab=boost}
+C {lab_pin.sym} 620 1370 0 0 {name=l209 lab=vbn1}
+C {lab_pin.sym} 620 1340 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1340 0 0 {name=M23 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1310 0 0 {name=l211 lab=line_n}
+C {lab_pin.sym} 680 1340 0 0 {name=l212 lab=boost}
+C {lab_pin.sym} 720 1370 0 0 {name=l213 lab=vbn2}
+C {lab_pin.sym} 720 1340 0 0 {name=l214 lab=vss}
+T {vbp line switches are transmission gates 40u/0.13u, because vbp sits near mid-rail,} 900 1260 0 0 0.2 0.2 {}
+T {where one 4u device alone is above 20 kOhm at ss_cold} 900 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1340 0 0 {name=M24 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1310 0 0 {name=l215 lab=line_p}
+C {lab_pin.sym} 880 1340 0 0 {name=l216 lab=boost}
+C {lab_pin.sym} 920 1370 0 0 {name=l217 lab=vbp1}
+C {lab_pin.sym} 920 1340 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1340 0 0 {name=M40 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1310 0 0 {name=l219 lab=line_p}
+C {lab_pin.sym} 980 1340 0 0 {name=l220 lab=boost_b}
+C {lab_pin.sym} 1020 1370 0 0 {name=l221 lab=vbp1}
+C {lab_pin.sym} 1020 1340 0 0 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1340 0 0 {name=M25 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1310 0 0 {name=l223 lab=line_p}
+C {lab_pin.sym} 1080 1340 0 0 {name=l224 lab=boost}
+C {lab_pin.sym} 1120 1370 0 0 {name=l225 lab=vbp2}
+C {lab_pin.sym} 1120 1340 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1340 0 0 {name=M41 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1310 0 0 {name=l227 lab=line_p}
+C {lab_pin.sym} 1180 1340 0 0 {name=l228 lab=boost_b}
+C {lab_pin.sym} 1220 1370 0 0 {name=l229 lab=vbp2}
+C {lab_pin.sym} 1220 1340 0 0 {name=l230 lab=vdd}
+T {hold the boost nodes at their rails outside the boost} 600 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1520 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1490 0 0 {name=l231 lab=line_n}
+C {lab_pin.sym} 700 1520 0 0 {name=l232 lab=feed_b}
+C {lab_pin.sym} 740 1550 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 740 1520 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1520 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 1490 0 0 {name=l235 lab=line_p}
+C {lab_pin.sym} 1100 1520 0 0 {name=l236 lab=feed}
+C {lab_pin.sym} 1140 1550 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 1140 1520 0 0 {name=l238 lab=vdd}
 C {iopin.sym} -300 -560 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -530 0 0 {name=p7 lab=vss}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=iref}

@@ -98,8 +98,8 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 |---|---|---|---|
 | `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 102 to 112 s, and up to 321 s for mismatch samples that ran beside the long benches |
 | `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 24 to 28 s |
-| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-4 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 774 to 864 s |
-| `start_en` | core in tester mode with both rings forced fast: a 100 ns supply ramp, `en` rising 100 ns after it, a drop of `en` 500 ns later as ring 1's `n16` rises through mid-rail, and a restart at 1 us, gear at reltol 1e-4; it carries the ten mismatch samples of the one-edge rows | `start_ns`, `restart_ns`, each ring's frequency after each start, `start_f1_mhz` and `start_f2_mhz` (the faster start) | 307 to 361 s at `tt` (ten samples) |
+| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-3 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 774 to 864 s |
+| `start_en` | core in tester mode with both rings forced fast: a 100 ns supply ramp, `en` rising 100 ns after it, a drop of `en` 500 ns later as ring 1's `n16` rises through mid-rail, and a restart at 1 us, gear at reltol 1e-3 with a 0.2 ns step cap; it carries the ten mismatch samples of the one-edge rows | `start_ns`, `restart_ns`, each ring's frequency after each start, `start_f1_mhz` and `start_f2_mhz` (the faster start) | 307 to 361 s at `tt` (ten samples) |
 | `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | 1,063 to 1,086 s |
 | `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo` | `count_error` and the four counts | 1,716 to 1,900 s |
 | `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 273 to 289 s |
@@ -126,7 +126,7 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **Inverter-limited rings (finding 3).** `signoff sim records/hoot_records.toml rings_limit --corner ss_cold --samples 0` (one corner of `make rings-limit`) ran on the schematic pair of commit f411844: 87.3 MHz with the starving sources bypassed, 2.9 times the fast state of the extracted pair at `ss_cold` (30.5 MHz), against the plan's 1.5.
 
-**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. With `set ngdebug`, the stops showed a NaN in the Newton solution, with ngspice's default Sparse solver and with KLU alike. Its origin is not traced, and no option set is known to be safe, so the risk is listed in `signoff/pending` (`review_timestep`). `convert` keeps Sparse and `tester` uses KLU, but the CI run of 0af6911 stopped `convert` at `tt` and `tester` at `ss_hot` even so.
+**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. Traced under gdb, the stop of `convert` at `tt` in the CI run of 0af6911 began with Newton iterates far past the rails (nodes of the propagator at up to 8e7 V), which the kit's PSP103, having no `$limit`, does not hold back, until its junction model took the square root of a negative number. In 4 us of `convert` with the 0.5 ns step cap the iterates went as far as 222 V past the rails; with a 0.2 ns cap no further than 11.8 V, for 17% more Newton iterations. The long benches now use that cap and Sparse alone. Nothing bounds an iterate, so the risk stays listed in `signoff/pending` (`review_timestep`).
 
 **Pulling of ring 1 by ring 2 (finding 10 of the project's own review).** `make pulling` runs the extracted pair at `tt` with both rings slow, reltol 1e-5 and 5 Ohm in the supply, and prints the largest change of ring 1's frequency against ring 2's phase: 372 ppm, against 173 ppm from a control run in which nothing joins the rings. The control's scatter shows that 0.6 us does not settle a ring started from an initial condition, so the figure holds only to about a factor of two.
 

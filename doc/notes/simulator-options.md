@@ -1,6 +1,6 @@
 # Simulator options
 
-The long benches of the core with its logic (`convert`, `tester`, `ramp`) use gear at reltol 1e-3 with a truncation tolerance of 7 (`.option method=gear reltol=1e-3 xtrtol=7`), and `tester` adds the KLU solver. The other benches keep ngspice's default Sparse solver; ngspice 45 runs no `.noise` analysis with KLU. The benches whose frequencies a row judges keep reltol 1e-4 from the configuration's header: `rings` integrates with trap and `pair` with gear. `startup` and `start_en` use gear at reltol 1e-4, because at reltol 1e-3 the bias bank's restart after `en` rises stopped it with "Timestep too small" at node `iref` (at `ss_cold` and in one mismatch sample at `tt`).
+The long benches of the core with its logic (`convert`, `tester`, `ramp`) use gear at reltol 1e-3 with a truncation tolerance of 7 (`.option method=gear reltol=1e-3 xtrtol=7`) and a step cap of 0.2 ns in the `tran` line, with ngspice's default Sparse solver; the cap keeps PSP103's unlimited Newton iterates near the rails, and the note on the time step at a ring edge gives its measurements. `startup` and `start_en` use the same options since the bias bank's line boost (note bias-restart-timestep), `start_en` with the 0.2 ns cap and `startup` with 0.25 ns in its fast ramp. ngspice 45 runs no `.noise` analysis with KLU, and no bench uses KLU. The benches whose frequencies a row judges keep reltol 1e-4 from the configuration's header: `rings` integrates with trap and `pair` with gear.
 
 ## Cost
 

@@ -62,4 +62,35 @@ Each stop ended with Newton failing even at the smallest step with no node named
 
 The CI run of commit 0af6911 (`convert` with Sparse, `tester` with KLU) stopped twice more: `convert` at `tt` at 7.13609 us and `tester` at `ss_hot` at 21.2363 us, during the shift-out. The other six long runs went through. Two points in 8 runs of 14 to 22 us each is about one stop per 70 us simulated, with either solver.
 
-Status: open. No option set is known to be safe, and the NaN is not traced to a device or a line of ngspice. `signoff/pending` lists it as `review_timestep`. The next steps are to find the first device whose evaluation returns a NaN (a build of ngspice that checks each device's outputs, or the failing deck cut down around `r1` and the logic's bridges) and to mend that, rather than to choose options by the runs that went through.
+## Where the NaN comes from
+
+The stop of `convert` at `tt` in the CI run of 0af6911 was rerun from that run's folder (the deck cut at 7.2 us, ngspice 45, one thread) under gdb, with the processor set to trap the first invalid floating-point operation. The stop is repeatable: each rerun ended at 7.13609 us with step 6.25e-22 s.
+
+- **First invalid operation.** It was a square root of -3.7e-8 in the PSP103 model (`eval_0` of the kit's `psp103.osdi`), evaluating `xcore.xqnp.xm32` for the attempted time point 7.13646 us. The form `sqrt(1 - x)` with `x` just above 1 matches the junction model's `1 - sqrt(1 - two_psistar/vbi_minus_vjsrh)`, where rounding lets the ratio pass 1 once the junction voltage is of order 1e7 V.
+- **The iterate behind it.** The Newton iterate that the model was evaluated at was far out of range. About a hundred nodes stood between 10 V and 8e7 V, most of them in the propagator (`q1_dly_b` at -6.5e7 V, the gates around `q1`), with `rst_n` at -6.1e6 V and the supply branch current at 1e93 A. A current of 1e93 A can only come from an exponential evaluated far outside the rails in the iterate before, so the run had already left the range for at least two iterations before the NaN. The node indices were named by matching the solution vector, read from the model's `prev_solve` argument, against a `save all` run of the same deck.
+- **Why the run cannot recover.** Once the solution holds a NaN, every later attempt starts from it, which is why the step is cut down to its smallest value without converging.
+
+So the cause is a Newton iterate thrown far past the rails, which the kit's PSP103, having no `$limit`, does not hold back as SPICE's own MOSFET models do with their voltage limiting.
+
+## How far the iterates go
+
+The same deck was run for 4 us (`tran` to 4 us) under gdb with a breakpoint after each load of the circuit. At each Newton iteration it read the iterate and logged the largest node voltage beyond 2 V. Each variant differs from the long-bench options (gear, reltol 1e-3, xtrtol 7, step cap 0.5 ns) in one setting only. The runs shared a loaded machine, so the iteration count, not the time, gives the cost.
+
+| Variant | Newton iterations | Time points | Iterations with a node beyond 5 V / 10 V / 20 V | Largest |
+|---|---|---|---|---|
+| long-bench options, cap 0.5 ns | 75,915 | 15,393 | 216 / 65 / 14 | 222 V |
+| trap | 47,355 | 8,907 | 289 / 85 / 33 | 76 V |
+| xtrtol 3 | 104,085 | 24,037 | 158 / 22 / 5 | 274 V |
+| reltol 3e-4 | 119,796 | 28,543 | 120 / 4 / 0 | 19 V |
+| trap, cap 0.25 ns | 69,516 | 16,685 | 56 / 8 / 4 | 168 V |
+| cap 0.25 ns | 79,387 | 18,465 | 64 / 5 / 0 | 15.7 V |
+| cap 0.2 ns | 88,629 | 21,948 | 14 / 1 / 0 | 11.8 V |
+| cap 0.15 ns | not finished | | 7 / 0 / 0 in the first 90,000 iterations | 8.2 V |
+
+The excursions sit on the nodes with the fastest edges: `r1` and `r2` (up to 8 V), the propagator's flip-flop nodes (up to 20 V) and the drivers. Iterates tens of volts out came back in these runs, so the stops need a rarer, larger excursion. Trap is cheaper but throws the iterates further, and a tighter tolerance costs more than a step cap for a worse tail.
+
+## Fix
+
+The long benches of the core with its logic (`convert`, `tester`, `ramp`) and `start_en` cap the step at 0.2 ns (`tran 0.2n ... 0 0.2n`), for 17% more Newton iterations than the 0.5 ns cap. At that cap no iterate went past 11.8 V in 4 us, against 222 V before. `tester` is back on Sparse, so that the long benches share one option set. `startup` caps its fast ramp at 0.25 ns. Its slow ramp keeps steps of up to 20 ns, because a 0.2 ns cap over the 10 us of the ramp would cost about as much again as the whole bench.
+
+Status: mended by measurement, not proven. The cap shrinks the tail of the excursions by more than an order of magnitude, but nothing bounds an iterate, so a stop remains possible. `signoff/pending` keeps `review_timestep` open until the CI runs with the cap have shown no stop.
