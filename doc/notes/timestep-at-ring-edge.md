@@ -93,4 +93,4 @@ The excursions sit on the nodes with the fastest edges: `r1` and `r2` (up to 8 V
 
 The long benches of the core with its logic (`convert`, `tester`, `ramp`) and `start_en` cap the step at 0.2 ns (`tran 0.2n ... 0 0.2n`), for 17% more Newton iterations than the 0.5 ns cap. At that cap no iterate went past 11.8 V in 4 us, against 222 V before. `tester` is back on Sparse, so that the long benches share one option set. `startup` caps its fast ramp at 0.25 ns. Its slow ramp keeps steps of up to 20 ns, because a 0.2 ns cap over the 10 us of the ramp would cost about as much again as the whole bench.
 
-Status: mended by measurement, not proven. The cap shrinks the tail of the excursions by more than an order of magnitude, but nothing bounds an iterate, so a stop remains possible. `signoff/pending` keeps `review_timestep` open until the CI runs with the cap have shown no stop.
+Status: mended by measurement, not proven. The cap shrinks the tail of the excursions by more than an order of magnitude, but nothing bounds an iterate, so a stop remains possible. The CI run of commit 3e61a8e, the first with the cap, went through all four `convert` and all four `tester` runs (144 us of the core with its logic), where the runs before it stopped about once per 70 us. `signoff/pending` keeps `review_timestep` open, because one clean run does not bound the risk.
