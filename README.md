@@ -77,7 +77,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and then on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 3e61a8e (a fresh clone with an empty `HOME`, nothing else running on the machine) ended in `SIGNOFF OPEN` for `signoff/hoot.toml` after 60 minutes (3,579 s), with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught. `signoff/hoot_rings.toml` then ended in `SIGNOFF PASS` after 224 s more, and `.ci/run` exited 0 after about 66 minutes in all. That is past the 45 minutes that CI aims at: the runs of every bench at every corner and sample add up to about 420 CPU minutes, and the four `tester` runs alone took 42 to 43 minutes each and started 13 minutes in. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and then on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 3e61a8e (a fresh clone with an empty `HOME`, nothing else running on the machine) ended in `SIGNOFF OPEN` for `signoff/hoot.toml` after 60 minutes (3,579 s), with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught. `signoff/hoot_rings.toml` then ended in `SIGNOFF PASS` after 224 s more, and `.ci/run` exited 0 after about 66 minutes in all. A second run on commit d784ca7 (records only, the same circuits and benches), again alone on the machine, gave the same figures to the last printed digit and exited 0 after 53 minutes (`signoff/hoot.toml` 2,842 s, `signoff/hoot_rings.toml` 145 s), so the run time depends on how the runs share the cores. That is past the 45 minutes that CI aims at: the runs of every bench at every corner and sample add up to about 420 CPU minutes, and the four `tester` runs alone took 42 to 43 minutes each and started 13 minutes in. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
 
 ## Layout of the repository
 
