@@ -74,7 +74,7 @@ So the cause is a Newton iterate thrown far past the rails, which the kit's PSP1
 
 ## How far the iterates go
 
-The same deck was run for 4 us (`tran` to 4 us) under gdb with a breakpoint after each load of the circuit. At each Newton iteration it read the iterate and logged the largest node voltage beyond 2 V. Each variant differs from the long-bench options (gear, reltol 1e-3, xtrtol 7, step cap 0.5 ns) in one setting only. The runs shared a loaded machine, so the iteration count, not the time, gives the cost.
+The same deck was run for 4 us (`tran` to 4 us) under gdb with a breakpoint after each load of the circuit. At each Newton iteration it read the iterate and logged the largest node voltage beyond 2 V. Each variant differs from the long-bench options (gear, reltol 1e-3, xtrtol 7, step cap 0.5 ns) in the settings that its row names. The runs shared a loaded machine, so the iteration count, not the time, gives the cost.
 
 | Variant | Newton iterations | Time points | Iterations with a node beyond 5 V / 10 V / 20 V | Largest |
 |---|---|---|---|---|
@@ -85,9 +85,9 @@ The same deck was run for 4 us (`tran` to 4 us) under gdb with a breakpoint afte
 | trap, cap 0.25 ns | 69,516 | 16,685 | 56 / 8 / 4 | 168 V |
 | cap 0.25 ns | 79,387 | 18,465 | 64 / 5 / 0 | 15.7 V |
 | cap 0.2 ns | 88,629 | 21,948 | 14 / 1 / 0 | 11.8 V |
-| cap 0.15 ns | not finished | | 7 / 0 / 0 in the first 90,000 iterations | 8.2 V |
+| cap 0.15 ns | not finished | | 22 / 9 / 3 in the first 100,000 iterations | 26.9 V |
 
-The excursions sit on the nodes with the fastest edges: `r1` and `r2` (up to 8 V), the propagator's flip-flop nodes (up to 20 V) and the drivers. Iterates tens of volts out came back in these runs, so the stops need a rarer, larger excursion. Trap is cheaper but throws the iterates further, and a tighter tolerance costs more than a step cap for a worse tail.
+The excursions sit on the nodes with the fastest edges: `r1` and `r2` (up to 8 V), the propagator's flip-flop nodes (up to 20 V) and the drivers. Iterates tens of volts out came back in these runs, so the stops need a rarer, larger excursion. Trap is cheaper but throws the iterates further, and a tighter tolerance costs more than a step cap for a worse tail. The tail is a sample of rare events, not a smooth function of the cap: the 0.15 ns run, stopped after 100,000 iterations, had an iterate at 26.9 V, further out than any in the finished 0.2 ns and 0.25 ns runs. So the table supports a cap of 0.2 to 0.25 ns against 0.5 ns, not a ranking among the small caps.
 
 ## Fix
 
