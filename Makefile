@@ -8,7 +8,7 @@ CONFIG := signoff/hoot.toml
 
 .PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp rings-limit crossings clean
 
-all: netlists cosim layout
+all: netlists cosim layout extracted
 
 netlists: $(NETLISTS)
 
@@ -30,7 +30,7 @@ setup:
 test: test-measure test-logic test-cosim
 
 test-measure: setup
-	python3 -m pytest -v tests/test_measure.py tests/test_startup.py
+	python3 -m pytest -v tests/test_measure.py tests/test_startup.py tests/test_merge_fingers.py
 
 # Main bench at the typical corner
 sim-tt: all

@@ -10,8 +10,8 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 iref vdd iref 10u
 rref vdd iref 1meg
 
-* sample clock from 1 us; input held low
-vck ck_src 0 pulse(0 {vdd} 1u {tr} {tr} {250n-tr} 500n)
+* sample clock from 0.5 us, once the rings run; input held low
+vck ck_src 0 pulse(0 {vdd} 0.5u {tr} {tr} {250n-tr} 500n)
 rck ck_src ck 500
 vtin tin_src 0 0
 rtin tin_src tin 500
@@ -24,8 +24,8 @@ rtest test_src test 2k
 vhold hold_src 0 0
 rhold hold_src hold_long 2k
 
-* shift clock at 25 MHz once the hold has ended
-vsclk sclk_src 0 pulse(0 {vdd} 19.5u {tr} {tr} {20n-tr} 40n)
+* shift clock at 25 MHz from 250 ns after the hold ends (18.75 us)
+vsclk sclk_src 0 pulse(0 {vdd} 19u {tr} {tr} {20n-tr} 40n)
 rsclk sclk_src sclk 2k
 
 * analog core and logic
@@ -49,7 +49,7 @@ xlogic vdd 0 rst_n test hold_long sclk ck_b r1 r2 tin2 tin_b force1 force2 sdo
 .control
 set num_threads=1
 save v(r1) v(r2) v(ck_b) v(sclk) v(sdo) v(force1) v(force2)
-tran 0.2n 21.9u 0 0.2n uic
+tran 0.2n 21.4u 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -19,7 +19,7 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
 
 ## Results
 
-The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 3e61a8e (called the CI run of 3e61a8e below), whose circuits and simulator options are those of this commit. The drawn pair and `ring_noise` gave the same figures as in the CI run of 0af6911, before the bias bank's line boost, to their printed digits, except `ring_noise` at `ff_hot`.
+The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (`make extracted`, `doc/notes/ci-time.md`), which is the same circuit with 18% fewer device evaluations in the core. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 3e61a8e (called the CI run of 3e61a8e below), whose circuits and simulator options are those of this commit. The drawn pair and `ring_noise` gave the same figures as in the CI run of 0af6911, before the bias bank's line boost, to their printed digits, except `ring_noise` at `ff_hot`.
 
 ![The drawn ring pair](doc/hoot_rings.png)
 

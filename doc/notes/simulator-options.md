@@ -20,4 +20,6 @@ Trap was tried first as the long-bench set, because it costs two thirds of gear.
 
 Gear at the same tolerances went through the ramp at `ff_hot` where trap stopped, and the runs recorded in the README. It has stopped once, in the late-skew `convert` at `tt` on the circuits before the enable was added, so it is the more robust of the two sets but not proven safe. Every one of these stops came from a NaN in the Newton solution, with either solver, as the note on the time step at a ring edge lists. No option set is proven safe.
 
+The note on CI time compares more option sets on the long-bench deck, with their Newton iterations.
+
 `rings` at `tt` with trap at reltol 1e-4 took 108 to 136 CPU s (under load), against 6 to 11 minutes for the old bench with the inverter-limited pair and gear. The inverter-limited pair runs alone in `rings_limit`, outside CI (64 CPU s at `ss_cold`).

@@ -1,0 +1,33 @@
+# CI time
+
+The CI runs of 3e61a8e and d784ca7 took 66 and 53 minutes, against the 45 that CI aims at after the corners and the drawn pair. Their benches added up to about 420 CPU minutes: four `tester` runs of 42 to 43 minutes each, four `convert` runs of 28 to 29, and the rest in `rings` (14 runs and 4 more for the planted fault), `startup`, `start_en` and `pair`. `signoff run` starts its runs in the order of the rows, so the `tester` runs started 13 minutes in, after `startup`, `ring_noise` and `rings`, and the fault's four `rings` runs and `signoff/hoot_rings.toml` came after them.
+
+## Where the time goes
+
+The runs below simulated the first 3.5 us of `convert` at `tt` (the deck of the CI run of d784ca7, ngspice 45, one thread each, the eight started together on the idle 8-core machine, `rusage all` at the end). A is the long-bench option set.
+
+| Run | Options | Newton iterations | Time points (rejected) | Analysis time | Result |
+|---|---|---|---|---|---|
+| A | gear, reltol 1e-3, xtrtol 7, step cap 0.2 ns | 78,442 | 19,260 (891) | 276 s | through |
+| B | trap, cap 0.2 ns | 57,360 to the stop | 13,946 (182) | 202 s | "Timestep too small" at 2.7115 us |
+| C | gear, cap 0.5 ns | 67,992 | 13,670 (3,735) | 231 s | through |
+| D | trap, cap 0.5 ns | 42,614 | 7,846 (371) | 148 s | through |
+| E | A with vntol 1e-4 | 76,674 | 19,256 (879) | 262 s | through |
+| F | A with maxord 1 | 200,900 | 54,972 (21,966) | 695 s | through |
+| G | A with reltol 2e-3 | 73,399 | 18,219 (373) | 253 s | through |
+| H | trap, cap 0.1 ns | 119,427 | 35,187 (29) | 399 s | through |
+| AM | A on the pair with merged fingers (below) | 78,205 | 19,228 (867) | 233 s | through, started later beside 2 to 4 other runs |
+
+- **The step cap sets the time points.** 3.5 us in 0.2 ns steps is 17,500 points, and A took 18,365 accepted ones. So looser tolerances (E, G) save under 7%, and only a larger step saves more.
+- **Trap is out.** Trap at the 0.2 ns cap (B) stopped at 2.71 us, and trap at 0.5 ns (D, 46% fewer iterations than A) throws the largest Newton iterates of all the sets (note on the time step at a ring edge).
+- **Backward Euler (F)** needs 2.6 times the iterations of A.
+- **Almost all of the time is the device load** (245 of 276 s in A). ngspice's OSDI load (as its public source reads) evaluates every PSP103 instance at every iteration, with no bypass and no predictor, so the cost of a run is iterations times instances.
+
+## Fix
+
+- **Parallel fingers merged.** Magic extracts each gate finger as a device of its own, and three devices of every stage are drawn with two fingers (the inverter's two transistors and the PMOS leg on `vbp`). `make extracted` has signoff write Magic's netlists of `hoot_stage` and `hoot_rings`, and `scripts/merge_fingers.py` merges fingers with equal gate, bulk, size and nets (in either orientation) into one instance with `m = 2`. Each net keeps the mean of its fingers' junction areas and perimeters. The kit's models scale every current, charge and noise source with `m`, and the mismatch sigma of `delvto` and `factuo` with 1/sqrt(m w l), so the merged netlist is the same circuit. Only the width and length offsets of a mismatch sample (sigma 4 nm and 2 nm) are drawn once per merged instance instead of once per finger. The ring pair drops from 502 to 388 instances, and the core with its logic from 636 to 522 (18%). Both configurations simulate the merged netlists through the cells' `extracted` keys, and signoff still runs DRC and LVS on the layout and compares the netlists with the schematic and Magic's capacitance.
+- **Check of the merge.** A two-finger PMOS of the inverter (W = 2.5 um, L = 0.5 um, the fingers in opposite orientations) and its merged instance gave the same drain current at two biases and the same 1 GHz admittances at all three terminals to 10 digits (ngspice, `tt`). Over the 3.5 us of `convert`, AM took the same iterations and time points as A within 0.3%, and every `r1` and `r2` edge of AM fell within 31 ps of A's (1.8 ps at the last edge, 3.49 us). `pair` gave `f_min_drawn` 16.1101 MHz, as before. At `tt`, `rings` gave frequencies 0.04% (slow) and 0.11% (fast) higher than the CI run of d784ca7, and `ring_noise` 0.16 to 0.19% higher frequencies and `rj_pct` 0.03580% against 0.03574%, with the same bias noise. The devices being equal, these shifts are the integration error of the two benches' step control, which sees different charges per instance: both run at reltol 1e-4 with the time step set by the truncation error, and a run at reltol 1e-3 runs the rings 1.1% slower still.
+- **`tester` starts `ck` at 0.5 us instead of 1 us**, once the rings run, and `sclk` 250 ns after the hold ends, so that it simulates 21.4 us instead of 21.9.
+- **`.ci/run` runs `signoff/hoot_rings.toml` beside `signoff/hoot.toml`** from the start instead of after it.
+
+Not done: a larger step cap (0.25 ns would save about 10% of the iterations, but the note on the time step at a ring edge cannot rank the small caps against each other) and trap, for the stops above.
