@@ -113,7 +113,7 @@ The converter on transistors at four corners was then reviewed with its benches 
    * - 13
      - ``rings`` costs 11 CPU minutes a run because it also simulates the inverter-limited pair at reltol 1e-4, and the long benches use gear, where trapezoidal integration gave the same edge times for 42 instead of 73 CPU seconds per simulated microsecond in the review's runs.
      - high
-     - The inverter-limited pair in its own bench (``rings_limit``, outside CI), and one measured option set for the long benches (``doc/notes/simulator-options.md``). Trapezoidal integration was measured and dropped for the long benches, because it stopped more of them and, in the Newton iterates logged under gdb, threw them further past the rails; the long benches cap the step at 0.2 ns instead (``doc/notes/timestep-at-ring-edge.md``). CI still takes about 66 minutes (CI run of 3e61a8e), past the 45 that this finding asks for.
+     - The inverter-limited pair in its own bench (``rings_limit``, outside CI), and one measured option set for the long benches (``doc/notes/simulator-options.md``). Trapezoidal integration was measured and dropped for the long benches, because it stopped more of them and, in the Newton iterates logged under gdb, threw them further past the rails; the long benches cap the step at 0.2 ns instead (``doc/notes/timestep-at-ring-edge.md``). The benches simulate the drawn pair with its parallel fingers merged (18% fewer device evaluations in the core), and the pair's configuration runs beside the core's (``doc/notes/ci-time.md``): the CI run of 37706b2 took 35 minutes, against 53 and 66 before, part of which was a faster machine.
      - Each bench's CPU time and CI's run time, recorded in the README.
    * - 14
      - ``ring_noise`` scales every corner by a fixed 29 MHz and evaluates the fast state only.

@@ -81,27 +81,19 @@ def test_capacitors_and_order_pass_unchanged():
     assert out[-1] == ".ends cell"
 
 
-def test_parameter_without_value_fails():
-    text = ".subckt a d g s b\nX0 d g s b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l\n.ends a\n"
-    with pytest.raises(NetlistError):
-        merge_fingers.merge(text.splitlines(True))
-
-
-def test_missing_junction_size_fails():
-    text = ".subckt a d g s b\nX0 d g s b sg13_lv_nmos pd=1u as=1p ps=1u w=1u l=1u\n.ends a\n"
-    with pytest.raises(NetlistError):
-        merge_fingers.merge(text.splitlines(True))
-
-
-def test_garbled_number_fails():
-    text = ".subckt a d g s b\nX0 d g s b sg13_lv_nmos ad=1q0p pd=1u as=1p ps=1u w=1u l=1u\n" \
-           "X1 s g d b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u\n.ends a\n"
-    with pytest.raises(NetlistError):
-        merge_fingers.merge(text.splitlines(True))
-
-
-def test_continuation_line_fails():
-    text = ".subckt a d g s b\nX0 d g s b sg13_lv_nmos ad=1p pd=1u\n+ as=1p ps=1u w=1u l=1u\n.ends a\n"
+@pytest.mark.parametrize("body", [
+    # a parameter without a value
+    "X0 d g s b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l\n",
+    # no drain area
+    "X0 d g s b sg13_lv_nmos pd=1u as=1p ps=1u w=1u l=1u\n",
+    # a garbled number in a pair that merges
+    "X0 d g s b sg13_lv_nmos ad=1q0p pd=1u as=1p ps=1u w=1u l=1u\n"
+    "X1 s g d b sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u\n",
+    # a continuation line
+    "X0 d g s b sg13_lv_nmos ad=1p pd=1u\n+ as=1p ps=1u w=1u l=1u\n",
+])
+def test_garbled_device_fails(body):
+    text = ".subckt a d g s b\n" + body + ".ends a\n"
     with pytest.raises(NetlistError):
         merge_fingers.merge(text.splitlines(True))
 

@@ -19,24 +19,24 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
 
 ## Results
 
-The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (`make extracted`, `doc/notes/ci-time.md`), which is the same circuit with 18% fewer device evaluations in the core. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 3e61a8e (called the CI run of 3e61a8e below), whose circuits and simulator options are those of this commit. The drawn pair and `ring_noise` gave the same figures as in the CI run of 0af6911, before the bias bank's line boost, to their printed digits, except `ring_noise` at `ff_hot`.
+The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (`make extracted`, `doc/notes/ci-time.md`), which is the same circuit with 18% fewer device evaluations in the core. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 37706b2 (called the CI run of 37706b2 below), whose circuits, netlists and simulator options are those of this commit. Against the CI run of 3e61a8e, which simulated Magic's netlists with every finger apart, the ring frequencies moved by 0.26% at most, the jitter estimates by 1% at most and the settling times by 64 ns at most. The devices are the same, so these are the integration errors of runs stepped differently: rerun at reltol 1e-5, the two netlists gave `rings` frequencies within 0.012% of each other at `tt` (`doc/notes/ci-time.md`). The tester's count errors moved with its earlier clock.
 
 ![The drawn ring pair](doc/hoot_rings.png)
 
-Each row of the drawn pair holds a tied-off dummy stage, the 17 stages of its ring, a second dummy and the tap buffer, and a grounded shield runs between the rows. The drawn pair alone (`signoff run signoff/hoot_rings.toml`, extracted, bench `pair`) ended in `SIGNOFF PASS` in the CI runs of 0af6911 and 3e61a8e: zero DRC errors, an LVS match of `hoot_rings` (388 devices) and `hoot_stage` (10 devices), and the lowest frequency at each corner below. `hoot_stage` covers 142.0 um2 and `hoot_rings` 5,524 um2. Each ring node carries 5.65 to 5.67 fF of wiring (15.27 fF on `n16`, which has the return wire).
+Each row of the drawn pair holds a tied-off dummy stage, the 17 stages of its ring, a second dummy and the tap buffer, and a grounded shield runs between the rows. The drawn pair alone (`signoff run signoff/hoot_rings.toml`, extracted, bench `pair`) ended in `SIGNOFF PASS` in the CI runs of 0af6911, 3e61a8e and 37706b2: zero DRC errors, an LVS match of `hoot_rings` (388 devices) and `hoot_stage` (10 devices), and the lowest frequency at each corner below. `hoot_stage` covers 142.0 um2 and `hoot_rings` 5,524 um2. Each ring node carries 5.65 to 5.67 fF of wiring (15.27 fF on `n16`, which has the return wire).
 
 | Figure | Limit | `tt` | `ss_cold` | `ff_hot` |
 |---|---|---|---|---|
-| Ring 1 slow / fast (MHz), extracted pair | | 19.17 / 31.15 | 19.80 / 30.48 | 16.15 / 26.74 |
-| Ring 2 slow / fast (MHz), extracted pair | | 19.13 / 31.20 | 19.77 / 30.53 | 16.11 / 26.80 |
-| Lowest frequency (`f_min_drawn`) | at least 12 MHz | 19.13 | 19.77 | 16.11 |
-| Fast over slow, lower ring | | 1.625 | 1.539 | 1.656 |
+| Ring 1 slow / fast (MHz), extracted pair | | 19.18 / 31.19 | 19.81 / 30.49 | 16.15 / 26.75 |
+| Ring 2 slow / fast (MHz), extracted pair | | 19.14 / 31.24 | 19.78 / 30.53 | 16.11 / 26.81 |
+| Lowest frequency (`f_min_drawn`) | at least 12 MHz | 19.14 | 19.78 | 16.11 |
+| Fast over slow, lower ring | | 1.626 | 1.539 | 1.657 |
 
 `ring_noise` (extracted stage, schematic bias bank, each state scaled by the ring's own frequency at the corner) gives:
 
 | Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
 |---|---|---|---|---|---|
-| Relative cycle jitter, fast / slow state (%) | at most 0.05 (stretch 0.03) | 0.0357 / 0.0329 | 0.0316 / 0.0305 | 0.0345 / 0.0342 | 0.0334 / 0.0299 |
+| Relative cycle jitter, fast / slow state (%) | at most 0.05 (stretch 0.03) | 0.0358 / 0.0330 | 0.0317 / 0.0305 | 0.0346 / 0.0342 | 0.0337 / 0.0302 |
 | Bias noise in band, fast / slow state (ppm) | plan: 30 | 33.3 / 37.7 | 34.1 / 38.2 | 33.2 / 38.0 | 34.0 / 38.4 |
 
 The jitter is an estimate from `.noise`, because ngspice devices make no noise in a transient run. The bias noise misses the plan's budget of 30 ppm in both states (listed in `signoff/pending`). The stages' own PMOS starving legs dominate it. Longer legs (L = 2 um PMOS, 4 um NMOS), drawn and extracted, brought it to 25.5 to 28.5 ppm, but their drain capacitance nearly doubled the fast ring frequency and raised the jitter estimate to 0.067 to 0.093% (`doc/notes/stage-leg-charge.md`), so the stage keeps its former legs.
@@ -45,21 +45,21 @@ The core's benches (extracted pair, schematic leaf cells) gave:
 
 | Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` | Bench |
 |---|---|---|---|---|---|---|
-| Ring 1 slow / fast (MHz) | at least 12 | 19.18 / 31.16 | 19.81 / 30.43 | 21.15 / 32.25 | 15.88 / 26.33 | `rings` |
-| Ring 2 slow / fast (MHz) | at least 12 | 19.14 / 31.22 | 19.78 / 30.48 | 21.13 / 32.27 | 15.85 / 26.38 | `rings` |
-| Fast over slow, lower ring | at least 1.3 | 1.625 | 1.536 | 1.524 | 1.658 | `rings` |
+| Ring 1 slow / fast (MHz) | at least 12 | 19.19 / 31.20 | 19.82 / 30.51 | 21.16 / 32.32 | 15.89 / 26.35 | `rings` |
+| Ring 2 slow / fast (MHz) | at least 12 | 19.15 / 31.25 | 19.78 / 30.55 | 21.14 / 32.34 | 15.85 / 26.40 | `rings` |
+| Fast over slow, lower ring | at least 1.3 | 1.626 | 1.539 | 1.527 | 1.658 | `rings` |
 | Start-up, `en` rise to full swing of both rings (ns) | at most 1000 | 66.3 | 95.0 | 85.0 | 53.1 | `startup` |
-| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 30.88 | 30.29 | 31.98 | 29.12 | `startup` |
-| Settling to 0.1% after `en` rises, ring 1 / ring 2 (ns) | | 2414 / 2414 | 2342 / 2342 | 2968 / 2936 | 2553 / 2553 | `startup` |
+| Ring frequency after start, both forced fast (MHz) | project row: at most 60 | 30.89 | 30.29 | 31.98 | 29.23 | `startup` |
+| Settling to 0.1% after `en` rises, ring 1 / ring 2 (ns) | | 2446 / 2478 | 2342 / 2342 | 2936 / 2905 | 2552 / 2552 | `startup` |
 | Supply current 1 us after `en` falls, largest of four drops (uA) | | 0.032 | 0.0028 | 0.041 | 0.66 | `startup` |
 | Samples that disagree with the waveforms | 0 | 0 of 24 | 0 of 24 | 0 of 24 | 0 of 24 | `convert` |
 | Analog power (uW) | at most 150 at `tt` | 114.2 | 77.5 | 86.9 | 155.9 | `convert` |
-| Smallest write-to-load margin (ns) | | 144.8 | 148.2 | 157.2 | 123.4 | `convert` |
-| Tester counts against frequency times window (16-period hold) | within 1 count | 0.86 | 0.78 | 0.41 | 0.58 | `tester` |
+| Smallest write-to-load margin (ns) | | 144.8 | 148.2 | 157.3 | 123.3 | `convert` |
+| Tester counts against frequency times window (16-period hold) | within 1 count | 0.86 | 0.25 | 0.34 | 0.57 | `tester` |
 
-Every long run of the CI run of 3e61a8e went through, with the step cap of 0.2 ns (see Time-step failures under Recorded runs). The rings reach their frequencies sooner after `en` with the bias bank's line boost (`doc/notes/bias-restart-timestep.md`): the start takes 53 to 95 ns against 109 to 224 ns before it. `rings` at `ff_hot` gave 1.5% lower frequencies than before the boost, and the other corners moved by under 0.1%. `rings` measures from 60 ns to 1.16 us after the supply ramp, while `startup` shows the lines settling to 0.1% only 2.3 to 3 us after `en`, so the likely cause is that `rings` sees the lines' settling, which the boost changed; no run separated it. The drawn pair alone (`pair`), which has no bias bank, did not move. The tester's count errors stay below one count, the quantization of a count.
+Every long run of the CI runs of 3e61a8e, d784ca7 and 37706b2 went through, with the step cap of 0.2 ns (see Time-step failures under Recorded runs). The rings reach their frequencies sooner after `en` with the bias bank's line boost (`doc/notes/bias-restart-timestep.md`): the start takes 53 to 95 ns against 109 to 224 ns before it. `rings` at `ff_hot` gave 1.5% lower frequencies than before the boost, and the other corners moved by under 0.1%. `rings` measures from 60 ns to 1.16 us after the supply ramp, while `startup` shows the lines settling to 0.1% only 2.3 to 3 us after `en`, so the likely cause is that `rings` sees the lines' settling, which the boost changed; no run separated it. The drawn pair alone (`pair`), which has no bias bank, did not move. The tester's count errors stay below one count, the quantization of a count.
 
-Over 10 mismatch samples at `tt`, `rings` gave `f_min_mhz` 19.10 to 19.20 and `ratio_min` 1.624 to 1.627 (rows `f_min_mismatch` and `ratio_mismatch` met), and `start_en` gave 28.56 to 29.24 MHz for ring 1 and 28.61 to 29.26 MHz for ring 2, the faster of the start 500 ns after `en` rises and the restart after a drop with `n16` mid-swing (rows `start_one_edge_ring1_mismatch` and `start_one_edge_ring2_mismatch` met; a three-edge start runs near 87 MHz). The frequencies are below the settled 31 MHz of `startup` because the bias lines have not settled 500 ns after `en`.
+Over 10 mismatch samples at `tt`, `rings` gave `f_min_mhz` 19.11 to 19.20 and `ratio_min` 1.623 to 1.627 (rows `f_min_mismatch` and `ratio_mismatch` met), and `start_en` gave 28.59 to 29.32 MHz for ring 1 and 28.58 to 29.12 MHz for ring 2, the faster of the start 500 ns after `en` rises and the restart after a drop with `n16` mid-swing (rows `start_one_edge_ring1_mismatch` and `start_one_edge_ring2_mismatch` met; a three-edge start runs near 87 MHz). The frequencies are below the settled 31 MHz of `startup` because the bias lines have not settled 500 ns after `en`.
 
 ## Getting started
 
@@ -77,7 +77,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and then on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 3e61a8e (a fresh clone with an empty `HOME`, nothing else running on the machine) ended in `SIGNOFF OPEN` for `signoff/hoot.toml` after 60 minutes (3,579 s), with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught. `signoff/hoot_rings.toml` then ended in `SIGNOFF PASS` after 224 s more, and `.ci/run` exited 0 after about 66 minutes in all. A second run on commit d784ca7 (records only, the same circuits and benches), again alone on the machine, gave the same figures to the last printed digit and exited 0 after 53 minutes (`signoff/hoot.toml` 2,842 s, `signoff/hoot_rings.toml` 145 s), so the run time depends on how the runs share the cores. That is past the 45 minutes that CI aims at: the runs of every bench at every corner and sample add up to about 420 CPU minutes, and the four `tester` runs alone took 42 to 43 minutes each and started 13 minutes in. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running on the machine) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 225 s, its planted layout fault caught. The four `tester` runs, the longest, started 7.6 minutes in and took 24 to 25 minutes each. The runs of every bench at every corner and sample add up to about 250 CPU minutes. Two changes brought CI down from the 53 and 66 minutes of the CI runs of d784ca7 and 3e61a8e (`doc/notes/ci-time.md`): the benches simulate the drawn pair with its parallel fingers merged, which saves 20% of the time under CI's load in a side-by-side run, and the pair's configuration runs beside the core's. The rest of the gain is the machine, which ran the same unmerged deck 1.4 to 1.5 times faster than in those two runs; on a machine as slow as then, CI would take about 49 to 52 minutes. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
 
 ## Layout of the repository
 
@@ -96,17 +96,17 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 | Bench | What runs | Figures | CPU time at one corner |
 |---|---|---|---|
-| `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 186 to 252 s, the mismatch samples included |
-| `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 53 to 61 s |
-| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-3 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 440 to 547 s |
-| `start_en` | core in tester mode with both rings forced fast: a 100 ns supply ramp, `en` rising 100 ns after it, a drop of `en` 500 ns later as ring 1's `n16` rises through mid-rail, and a restart at 1 us, gear at reltol 1e-3 with a 0.2 ns step cap; it carries the ten mismatch samples of the one-edge rows | `start_ns`, `restart_ns`, each ring's frequency after each start, `start_f1_mhz` and `start_f2_mhz` (the faster start) | 150 to 169 s at `tt` (ten samples) |
-| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps, gear at reltol 1e-3 with a 0.2 ns step cap | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | 1,673 to 1,755 s |
-| `tester` | core and logic in tester mode with the 16-period hold, counts shifted out on `sdo`, as `convert` | `count_error` and the four counts | 2,492 to 2,585 s |
-| `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 193 to 213 s |
+| `rings` | core with `test` high and static forces, each state for 0.5 us, trap at reltol 1e-4 | `f_min_mhz`, `ratio_min`, each ring's frequency in each state | 118 to 136 s, the mismatch samples and the fault's runs included |
+| `ring_noise` | a short run of one ring for its two frequencies, then `.noise` on one stage at its switching point in each state fed by `hoot_bias`, and on `hoot_bias` with a ring's load | `rj_pct` (the worse state), `rj_fast_pct`, `rj_slow_pct`, `bias_noise_ppm` (the worse state) and both states | 27 to 28 s |
+| `startup` | core in tester mode with both rings forced fast: a 100 ns supply ramp with `en` rising 100 ns after it, then a 10 us ramp with `en` dropped at four ring phases (one with `n16` mid-swing), gear at reltol 1e-3 | `start_ns`, each ring's frequency after start, `settle1_ns`, `settle2_ns`, `pd_current_ua` | 289 to 318 s |
+| `start_en` | core in tester mode with both rings forced fast: a 100 ns supply ramp, `en` rising 100 ns after it, a drop of `en` 500 ns later as ring 1's `n16` rises through mid-rail, and a restart at 1 us, gear at reltol 1e-3 with a 0.2 ns step cap; it carries the ten mismatch samples of the one-edge rows | `start_ns`, `restart_ns`, each ring's frequency after each start, `start_f1_mhz` and `start_f2_mhz` (the faster start) | 84 to 94 s at `tt` (ten samples) |
+| `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps, gear at reltol 1e-3 with a 0.2 ns step cap | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | 974 to 1,015 s |
+| `tester` | core and logic in tester mode with the 16-period hold, `ck` from 0.5 us, counts shifted out on `sdo` from 250 ns after the hold, 21.4 us in all, as `convert` | `count_error` and the four counts | 1,422 to 1,480 s |
+| `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 165 to 213 s (analysis time) |
 | `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,900 s |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
-The times are wall times of single-thread runs in the CI run of 3e61a8e, in which 8 to 10 runs shared the 8 cores. The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
+The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
@@ -126,7 +126,7 @@ These runs are too long for CI. Each was run once on the commit named, and its r
 
 **Inverter-limited rings (finding 3).** `signoff sim records/hoot_records.toml rings_limit --corner ss_cold --samples 0` (one corner of `make rings-limit`) ran on the schematic pair of commit f411844: 87.3 MHz with the starving sources bypassed, 2.9 times the fast state of the extracted pair at `ss_cold` (30.5 MHz), against the plan's 1.5.
 
-**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. Traced under gdb, the stop of `convert` at `tt` in the CI run of 0af6911 began with Newton iterates far past the rails (nodes of the propagator at up to 8e7 V), which the kit's PSP103, having no `$limit`, does not hold back, until its junction model took the square root of a negative number. In 4 us of `convert` with the 0.5 ns step cap the iterates went as far as 222 V past the rails; with a 0.2 ns cap no further than 11.8 V, for 17% more Newton iterations. The long benches now use that cap and Sparse alone, and the CI run of 3e61a8e went through all eight of its `convert` and `tester` runs (144 us of the core with its logic). Nothing bounds an iterate, so the risk stays listed in `signoff/pending` (`review_timestep`).
+**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. Traced under gdb, the stop of `convert` at `tt` in the CI run of 0af6911 began with Newton iterates far past the rails (nodes of the propagator at up to 8e7 V), which the kit's PSP103, having no `$limit`, does not hold back, until its junction model took the square root of a negative number. In 4 us of `convert` with the 0.5 ns step cap the iterates went as far as 222 V past the rails; with a 0.2 ns cap no further than 11.8 V, for 17% more Newton iterations. The long benches now use that cap and Sparse alone, and the CI runs of 3e61a8e, d784ca7 and 37706b2 each went through all eight of their `convert` and `tester` runs (142 to 144 us of the core with its logic in each CI run). Nothing bounds an iterate, so the risk stays listed in `signoff/pending` (`review_timestep`).
 
 **Pulling of ring 1 by ring 2 (finding 10 of the project's own review).** `make pulling` runs the extracted pair at `tt` with both rings slow, reltol 1e-5 and 5 Ohm in the supply, and prints the largest change of ring 1's frequency against ring 2's phase: 372 ppm, against 173 ppm from a control run in which nothing joins the rings. The control's scatter shows that 0.6 us does not settle a ring started from an initial condition, so the figure holds only to about a factor of two.
 
