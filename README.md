@@ -77,7 +77,7 @@ Run the tests (the waveform measurements and the logic's unit tests). The first 
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running on the machine) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 225 s, its planted layout fault caught. The four `tester` runs, the longest, started 7.6 minutes in and took 24 to 25 minutes each. The runs of every bench at every corner and sample add up to about 250 CPU minutes. Two changes brought CI down from the 53 and 66 minutes of the CI runs of d784ca7 and 3e61a8e (`doc/notes/ci-time.md`): the benches simulate the drawn pair with its parallel fingers merged, which saves 20% of the time under CI's load in a side-by-side run, and the pair's configuration runs beside the core's. The rest of the gain is the machine, which ran the same unmerged deck 1.4 to 1.5 times faster than in those two runs; on a machine as slow as then, CI would take about 49 to 52 minutes. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running on the machine) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 225 s, its planted layout fault caught. The four `tester` runs, the longest, started 7.6 minutes in and took 24 to 25 minutes each. A second run, on commit 01321f6 (records and one test file changed), gave the same figures to the last printed digit and exited 0 after 34 minutes (`signoff/hoot.toml` 1,989 s, `signoff/hoot_rings.toml` 218 s). The runs of every bench at every corner and sample add up to about 250 CPU minutes. Two changes brought CI down from the 53 and 66 minutes of the CI runs of d784ca7 and 3e61a8e (`doc/notes/ci-time.md`): the benches simulate the drawn pair with its parallel fingers merged, which saves 20% of the time under CI's load in a side-by-side run, and the pair's configuration runs beside the core's. The rest of the gain is the machine, which ran the same unmerged deck 1.4 to 1.5 times faster than in those two runs; on a machine as slow as then, CI would take about 49 to 52 minutes. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
 
 ## Layout of the repository
 
@@ -87,7 +87,7 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | `spice/` | hand-written levels above the leaf cells (`hoot_ring`, `hoot_core`) and the logic's d_cosim wrapper |
 | `rtl/` | the counters and tester mode in SystemVerilog |
 | `benches/` | ngspice testbenches |
-| `scripts/` | waveform measurements used by the benches, and record runs |
+| `scripts/` | waveform measurements used by the benches, the finger merge of the extracted netlists, and record runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `records/` | configuration of the long runs recorded below |
 | `doc/` | design review and design notes |

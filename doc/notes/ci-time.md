@@ -41,7 +41,7 @@ At reltol 1e-5 the two netlists agree within 0.012%, and at the bench's reltol 1
 
 ## Result
 
-The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, and `signoff/hoot_rings.toml`, beside it, in `SIGNOFF PASS` after 225 s. The `tester` runs started 7.6 minutes in and took 1,422 to 1,480 s each, `convert` 974 to 1,015 s, and the fault's four `rings` runs 118 s.
+The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, and `signoff/hoot_rings.toml`, beside it, in `SIGNOFF PASS` after 225 s. The `tester` runs started 7.6 minutes in and took 1,422 to 1,480 s each, `convert` 974 to 1,015 s, and the fault's four `rings` runs 118 s. A second CI run, on 01321f6 (the same circuits and benches), gave the same figures to their printed digits and exited 0 after 34 minutes (`signoff/hoot.toml` 1,989 s).
 
 The benches took about 40% less time than in the CI run of 3e61a8e (39% for `startup` to 52% for `ring_noise`, comparing the middles of the ranges), more than the merge explains. Eight copies of the first 2 us of `convert` (runs L) started together on the idle machine (four on Magic's netlist, four on the merged one, the deck of runs A and AM) took 170 to 177 s and 135 to 142 s, so the merge saves 20% under CI's load. The rest is the machine: the unmerged deck ran at 79 to 88 s per simulated us under that load (runs A and L), where `convert` in the CI runs of 3e61a8e and d784ca7 took 119 to 125 s per us, and in this CI run the merged `convert` took 69 to 72 s per us, as the merged copies did. So on a machine as slow as in those two runs, CI would take about 1.4 to 1.5 times as long (about 49 to 52 minutes).
 
