@@ -8,9 +8,10 @@ The kit's models scale every current, charge and noise source with m, and the
 mismatch sigma of threshold and mobility with 1/sqrt(m w l), so the merged
 device is the same circuit with fewer device evaluations. Only the kit's small
 width and length offsets of a mismatch sample (sigma 4 nm and 2 nm) are drawn
-once for the merged instance instead of once per finger. Each merged instance keeps the first finger's
-orientation and, per net, the mean of the fingers' junction areas and
-perimeters on that net. Capacitors and every other line pass unchanged.
+once for the merged instance instead of once per finger. Each merged instance
+keeps the first finger's orientation and, per net, the mean of the fingers'
+junction areas and perimeters on that net. Capacitors and every other line
+pass unchanged.
 
     merge_fingers.py IN OUT
 """
