@@ -8,7 +8,7 @@ CONFIG := signoff/hoot.toml
 
 .PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp rings-limit crossings clean
 
-all: netlists cosim layout extracted
+all: netlists cosim model layout extracted
 
 netlists: $(NETLISTS)
 
@@ -21,16 +21,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
-# Install the test runner on a fresh machine
+# Install the test runner and numpy on a fresh machine
 setup:
-	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+	@python3 -c 'import pytest, numpy' 2>/dev/null || python3 -m pip install -q pytest numpy
 
 # Unit tests of the measurements and the logic
 test: test-measure test-logic test-cosim
 
 test-measure: setup
-	python3 -m pytest -v tests/test_measure.py tests/test_startup.py tests/test_merge_fingers.py
+	python3 -m pytest -v tests
 
 # Main bench at the typical corner
 sim-tt: all

@@ -21,16 +21,26 @@ xdecap_n2 0 vbn2 0 0 sg13_lv_nmos w=20u l=10u ng=2
 xdecap_p1 vdd vbp1 vdd vdd sg13_lv_pmos w=40u l=10u ng=4
 xdecap_p2 vdd vbp2 vdd vdd sg13_lv_pmos w=40u l=10u ng=4
 
-* Stand-in for the state drivers: 200 ps edges, hold lines released.
-* Ring 1 runs slow and then fast, ring 2 fast and then slow.
-vfast1 fast1 0 pwl(0 0 580n 0 580.2n {vdd})
-vfast1_b fast1_b 0 pwl(0 {vdd} 580n {vdd} 580.2n 0)
-vfast2 fast2 0 pwl(0 {vdd} 580n {vdd} 580.2n 0)
-vfast2_b fast2_b 0 pwl(0 0 580n 0 580.2n {vdd})
-vhold1 hold1 0 0
-vhold1_b hold1_b 0 {vdd}
-vhold2 hold2 0 0
-vhold2_b hold2_b 0 {vdd}
+* Stand-in for the state drivers: 200 ps edges behind each output's resistance in
+* hoot_drive at tt (500 Ohm for the 4 um PMOS of the last stage, the larger of its two,
+* and 2.4 and 3.1 kOhm for the hold inverters). Ring 1 runs slow and then fast, ring 2
+* fast and then slow.
+vfast1 fast1_src 0 pwl(0 0 580n 0 580.2n {vdd})
+vfast1_b fast1_b_src 0 pwl(0 {vdd} 580n {vdd} 580.2n 0)
+vfast2 fast2_src 0 pwl(0 {vdd} 580n {vdd} 580.2n 0)
+vfast2_b fast2_b_src 0 pwl(0 0 580n 0 580.2n {vdd})
+rfast1 fast1_src fast1 500
+rfast1_b fast1_b_src fast1_b 500
+rfast2 fast2_src fast2 500
+rfast2_b fast2_b_src fast2_b 500
+vhold1 hold1_src 0 0
+vhold1_b hold1_b_src 0 {vdd}
+vhold2 hold2_src 0 0
+vhold2_b hold2_b_src 0 {vdd}
+rhold1 hold1_src hold1 2.4k
+rhold1_b hold1_b_src hold1_b 3.1k
+rhold2 hold2_src hold2 2.4k
+rhold2_b hold2_b_src hold2_b 3.1k
 
 * the pair, with the taps' wire to the propagator and the logic
 xdut vbn1 vbp1 fast1 fast1_b hold1 hold1_b r1 vbn2 vbp2 fast2 fast2_b hold2 hold2_b r2 vdd 0 hoot_rings

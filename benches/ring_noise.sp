@@ -128,9 +128,11 @@ foreach state 0 1
   if $state eq 1
     set state_dc = $vdd_level
     set freq = $freq_slow
+    set spectrum_file = bias_noise_slow.dat
   else
     set state_dc = 0
     set freq = $freq_fast
+    set spectrum_file = bias_noise_fast.dat
   end
 
   * read the operating point
@@ -158,6 +160,12 @@ foreach state 0 1
   noise v(rel) iref_src dec 20 100 20k
   let bias_noise = onoise_total*1e6
   set bias_noise = "$&bias_noise"
+
+  * write the in-band density of v(rel) for the model's noise fit
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata $spectrum_file onoise_spectrum
   destroy all
 
   * measure the node capacitance at 10 MHz

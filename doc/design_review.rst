@@ -19,7 +19,7 @@ First review
      - Ring 2 marked its period with a two-flop synchroniser of ``tin_b`` clocked by ``r2``. Ring 2 runs fast while ``tin`` is high, so a 5 ns high time was caught only 13% of the time and ``D2`` then held two periods.
      - high
      - A flip-flop toggled by ``tin_b`` every period is synchronised into the ``r2`` domain, and each change of its level ends a ring-2 period.
-     - ``convert`` with 5 ns and 20 ns steps (rows ``function_tt`` and ``function``). The model's sine down to 5 ns (row ``sndr``) is pending.
+     - ``convert`` with 5 ns and 20 ns steps (rows ``function_tt`` and ``function``), and the model's sine down to 5 ns (row ``sndr``).
    * - 2
      - The counts crossed into the ``ck`` domain through a flag and a two-flop synchroniser, too slow for holding registers rewritten every 500 ns, so ``D1`` and ``DB1`` of one period were paired with ``D2`` of the one before.
      - high
@@ -34,12 +34,12 @@ First review
      - A ring fed by a fixed current is slowest where a node swings the most charge, so the slow state fell near 12.6 MHz at ``ff_hot``.
      - medium
      - Typical slow state 18 MHz (fast 29 MHz), sized on extracted ``ff_hot``.
-     - Row ``f_min`` at ``ff_hot`` on the schematic now. The extracted rings are pending, because the layout is not drawn yet.
+     - Row ``f_min`` at ``ff_hot`` on the extracted pair, and row ``f_min_drawn`` on the extracted pair alone.
    * - 5
      - The bias bank moves every stage of a ring together. Separate 3.75 uA branches made as much noise as a cycle jitter of 0.10%, and in band it scales the whole count.
      - high
      - One NMOS and one PMOS diode branch of 10 uA, each ring's lines through a poly resistor and MOS decoupling, large-area devices, at most 35 ppm rms in band.
-     - ``ring_noise`` prints ``bias_noise_ppm``. Row ``sndr`` with this noise in the model is pending.
+     - ``ring_noise`` prints ``bias_noise_ppm`` and writes its in-band spectrum, which the ``model`` bench fits and adds as frequency noise (row ``sndr``).
    * - 6
      - At four corners and ten mismatch samples CI needed about 530 CPU minutes, and one ``agree`` run passed signoff's default limit of 30 minutes.
      - high
@@ -49,7 +49,7 @@ First review
      - ``tin2`` rises on an ``r1`` edge, so a model with its own ring phases differs from the transistors' ``D2`` by 2 on about 0.1% of samples.
      - medium
      - The model starts each ring at the phase read from the transistor run.
-     - Row ``agreement`` at every corner, pending until the model exists.
+     - Row ``agreement`` at every corner, and row ``agree_phase`` on the largest phase error at a period start.
    * - 8
      - With 3.75 uA into each of four decoupled lines, the first full-swing cycle came about 1.0 us after the supply ramp.
      - medium
@@ -73,18 +73,18 @@ A second review of the plan found four more cases by reading it. Each was checke
    * - 9
      - A 17-stage ring without a reset can run with three travelling edges at three times its frequency (87 MHz), which puts ``D1`` near 40, past its 5 bits.
      - high
-     - None in the circuit yet. The rings start from the supply ramp with one edge in every run so far, and the start-up bench prints each ring's frequency after start.
-     - Rows ``start_one_edge_ring1`` and ``start_one_edge_ring2`` of ``signoff/hoot.toml`` at every corner. A reset device and a run with mismatch and a slow ramp are open in ``signoff/pending``.
+     - The core input ``en`` holds each ring in a state from which it starts with one edge.
+     - Fixed by the core input ``en`` (finding 9 of the review of the first landing, below).
    * - 10
      - Interleaved stages put nodes of both rings side by side, so 0.5 fF of coupling moves ring 1 by up to 0.02 cycle per cycle with ring 2's phase, and the model's independent rings would not show it.
      - high
-     - The layout is not drawn yet. It must place the rings as separate matched rows with a grounded shield between them, and the extracted pair must show ring 1's phase shift against ring 2's phase.
-     - Open in ``signoff/pending`` until the layout exists.
+     - The rings are drawn as separate matched rows with a grounded shield between them, and ``make pulling`` measures ring 1's frequency against ring 2's phase on the extracted pair.
+     - ``make pulling`` recorded 372 ppm against a 173 ppm control at ``tt``. The model carries it as a term ``pulling_ppm``, and 372 ppm moved the mean SNDR by -0.10 dB over 20 seeds (``doc/notes/model-pulling.md``), under the 0.5 dB at which ``model`` would measure it, so ``model`` runs without it.
    * - 11
      - Flicker noise of each stage's own starving sources is slow like the bias bank's noise, but a model that treats it as white cycle jitter hides it.
      - medium
      - ``ring_noise`` integrates the relative current noise of the 17 stages' starving devices with the bias bank from 100 Hz to 20 kHz in ``bias_noise_ppm``. The model must add this figure as frequency noise.
-     - ``ring_noise`` (``bias_noise_ppm``). The model's use of it is open in ``signoff/pending``.
+     - ``ring_noise`` writes the in-band spectrum behind ``bias_noise_ppm``, and the ``model`` bench fits white and 1/f parts to it for each state and adds them as frequency noise (row ``sndr``).
    * - 12
      - Both counts run from one ``tin_b`` rise to the next, so a rising edge that wanders within the allowed skew changes the period and reads as signal, about 14 codes for 40 ns of wander at 10 kHz.
      - medium
@@ -150,3 +150,63 @@ The converter on transistors at four corners was then reviewed with its benches 
      - medium
      - Budgets taken under CI's load, and CI's run time stated against its 30-minute aim.
      - CI's run time and the CPU time of the whole core per simulated microsecond, recorded in the README.
+
+Review of the corners and the drawn pair
+----------------------------------------
+
+The landing that closed the corners, the mismatch rows and the drawn pair was reviewed with CI rerun on a clean clone, a deck of random high times, a stuck input and a missing ``ck`` pulse rerun on the extracted pair, and ``rings`` rerun at other supplies and reference currents. Findings 26 to 29 came from a reader who had no part in the plan and read only the specification, the limits and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A starved ring's frequency follows its current over its node charge, so it moves by -220 to -990 ppm per mV of supply and 1.0 ppm per ppm of ``iref``. About 100 uV rms of in-band supply noise takes the model SNDR near 56.5 dB at ``ss_cold``, and no figure or requirement said so.
+     - high
+     - The model takes in-band supply and reference noise as inputs (``supply_noise_uv``, ``ref_noise_ppm``, off by default) scaled by each state's sensitivity. A ``sensitivity`` bench measures the sensitivities at every corner, and the datasheet states the largest supply and reference noise for 1 dB of SNDR loss and for 58 dB.
+     - The model's inputs, at the sensitivities of this finding: 70 uV rms of supply noise took the model SNDR at ``tt`` from 65.7 to 59.3 to 60.2 dB (``doc/notes/model-noise-terms.md``). The ``sensitivity`` bench and the datasheet are listed in ``signoff/pending`` (``review_sensitivity``, ``datasheet``).
+   * - 22
+     - CI took 209 CPU minutes without ``agree``, ``model``, ``logic``, ``flow`` and ``sensitivity``, which add about 350, so CI comes to 70 to 80 minutes on 8 cores.
+     - high
+     - ``agree`` prints ``bad_samples``, ``analog_power_uw`` and ``write_margin_ns`` from the waveform check of ``convert``, and each bench's CPU time is recorded.
+     - ``agree`` prints the three figures. CI's run time and each bench's CPU time are recorded in the README.
+   * - 23
+     - In the 100-period ramp at ``tt`` and ``ss_cold``, one sample each had ``tin_b`` fall 55 and 217 ps before an ``r1`` edge, and ``tin2`` started one edge late. A model without this aperture differs there by one count in ``D2`` and ``DB1``.
+     - low
+     - ``agree`` measures the aperture on its own ramp and hands it to the model. ``model`` leaves it out, because it costs about 0.2 ns on 0.4% of the samples, near -99 dB in band.
+     - ``agree`` prints ``aperture_ns``, ``late_launches`` and ``on_time_gap_min_ns`` (row ``agreement``). ``model`` says in its output that the aperture is left out.
+   * - 24
+     - The ``pair`` bench drove the state lines of 17 stages from ideal sources.
+     - low
+     - The state and hold lines are fed through the output resistance of ``hoot_drive`` (500 Ohm on each state line, 2.4 and 3.1 kOhm on the hold lines, from its operating point at ``tt``) with 200 ps edges.
+     - Row ``f_min_drawn``: 19.142, 19.782 and 16.110 MHz at ``tt``, ``ss_cold`` and ``ff_hot``, the same to four digits as with ideal sources (``doc/notes/pair-bench-stand-ins.md``).
+   * - 25
+     - The conversion gain ``F_F1 - F_S1`` moves from 10.5 MHz (``ff_hot``) to 12.0 MHz (``tt``), so a code means a different high time at each corner by about 7%, and calibrating ``K`` does not remove it.
+     - medium
+     - The datasheet gives the gain at every corner and how the tester counts give it, ``(N_F1 - N_S1)`` over the window, and the ``sensitivity`` bench prints it.
+     - Listed in ``signoff/pending`` (``review_sensitivity``, ``datasheet``).
+   * - 26
+     - ``code`` was 16 bits signed with ``K`` in Q0.12, which holds ``y`` only below 8. At ``tt`` the largest ``y`` is 8.05 for a 5 ns input, so codes near the sine's trough would wrap.
+     - high
+     - ``code`` is unsigned Q4.12, and a value out of its range saturates and sets ``ovr``.
+     - Row ``sndr`` at every corner and sample, whose sine reaches 5 ns, with every one of its 20,000 codes valid. ``tests/logic/hoot_logic_tb.sv`` checks saturation both ways. The ``logic`` bench at the ``tt`` and ``ss_cold`` frequencies is listed in ``signoff/pending`` (``bench_logic``).
+   * - 27
+     - The ``model`` bench had no simulation at its own corner for the pulling or the aperture, and measuring pulling costs 3 to 7 CPU minutes a run.
+     - medium
+     - The aperture is left out of ``model`` (finding 23). Pulling goes into ``model`` only if the recorded figure moves the SNDR by more than 0.5 dB.
+     - 372 ppm of pulling moved the model SNDR at ``tt`` by -0.10 dB on average over 20 seeds (``doc/notes/model-pulling.md``), so ``model`` runs without it.
+   * - 28
+     - On leaving tester mode the first code is off by about 3.5 units of ``y`` with ``valid`` high, because the forced states leave counts that no conversion made.
+     - medium
+     - ``valid`` is low while ``ovr`` is set, in tester mode, and for the two samples after either. A flag set by the rise of ``test`` itself blocks ``valid``, because the drivers take the forced states a load before the synchroniser sees ``test`` (``doc/notes/valid-entering-tester.md``).
+     - ``tests/logic/hoot_logic_tb.sv`` (``make test-logic``) enters tester mode before and after a load and checks ``valid`` on every sample. The ``logic`` bench is listed in ``signoff/pending`` (``bench_logic``).
+   * - 29
+     - ``tin2`` rises a clock-to-output delay after the ``r1`` edge that launches it, and after the flow the ``r1`` clock tree can delay the counters' clock by as much, so ``DB1`` could take the launching edge at random.
+     - medium
+     - The SDC gives ``tin2`` as an input of clock ``r1`` at the propagator's shortest and longest clock-to-``tin2`` delays from the transistor benches, so that hold covers it at both corners.
+     - Rows ``hold_slack`` and ``setup_slack``, listed in ``signoff/pending`` with the flow (``bench_flow``). ``agree`` measures the clock-to-``tin2`` delay (``qnp_rise_delay``) at every corner.

@@ -3,13 +3,16 @@
 LOGIC_RTL := rtl/hoot_pkg.sv rtl/hoot_sync.sv rtl/hoot_tester_count.sv rtl/hoot_logic.sv
 COSIM_DIR := build/cosim
 LOGIC_TEST_DIR := build/logic_test
+COSIM_PORTS := VL_DATA(,din,20,0) VL_DATA(,dout,18,0) VL_DATA(,dcode,16,0)
 
 .PHONY: cosim test-logic test-cosim
 
 cosim: $(COSIM_DIR)/hoot_cosim.so $(COSIM_DIR)/hoot_cosim_model.spice
 
 # Build the d_cosim library. vlnggen names its output after a .v source only,
-# so from .sv sources it writes a file called .so, which is renamed here.
+# so from .sv sources it writes a file called .so, which is renamed here. The
+# port order that vlnggen took is checked against the instance in
+# spice/hoot_logic.spice.
 $(COSIM_DIR)/hoot_cosim.so: $(LOGIC_RTL) rtl/hoot_cosim.sv
 	@echo "cosim: verilating $(notdir $^)"
 	@rm -rf $(COSIM_DIR)/vlnggen
@@ -18,6 +21,10 @@ $(COSIM_DIR)/hoot_cosim.so: $(LOGIC_RTL) rtl/hoot_cosim.sv
 	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/vlnggen.log; \
 	  echo "cosim: vlnggen wrote no library"; exit 1; }
+	@ports="$$(cat $(COSIM_DIR)/vlnggen/_obj_dir/inputs.h $(COSIM_DIR)/vlnggen/_obj_dir/outputs.h \
+	  $(COSIM_DIR)/vlnggen/_obj_dir/inouts.h | grep -v '^/\*' | tr '\n' ' ')"; \
+	  test "$$ports" = "$(COSIM_PORTS) " || { \
+	  echo "cosim: vlnggen took the ports as $$ports, not $(COSIM_PORTS)"; exit 1; }
 	@mv $(COSIM_DIR)/vlnggen/.so $@
 	@echo "cosim: wrote $@"
 

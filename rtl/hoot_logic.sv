@@ -1,24 +1,27 @@
-// HOOT counters and tester
+// HOOT counters, filter and tester
 
 module hoot_logic
   import hoot_pkg::*;
 (
-  input  logic       rst_n,
-  input  logic       test,
-  input  logic       hold_long,
-  input  logic       sclk,
-  input  logic       ck_b,
-  input  logic       r1,
-  input  logic       r2,
-  input  logic       tin2,
-  input  logic       tin_b,
-  output logic [4:0] d1,
-  output logic [4:0] d2,
-  output logic [4:0] db1,
-  output logic       ovr,
-  output logic       force1,
-  output logic       force2,
-  output logic       sdo
+  input  logic        rst_n,
+  input  logic        test,
+  input  logic        hold_long,
+  input  logic        sclk,
+  input  logic        ck_b,
+  input  logic        r1,
+  input  logic        r2,
+  input  logic        tin2,
+  input  logic        tin_b,
+  input  logic [11:0] coef,
+  output logic [4:0]  d1,
+  output logic [4:0]  d2,
+  output logic [4:0]  db1,
+  output logic [15:0] code,
+  output logic        valid,
+  output logic        ovr,
+  output logic        force1,
+  output logic        force2,
+  output logic        sdo
 );
 
   // Count ring-1 periods
@@ -108,35 +111,71 @@ module hoot_logic
       end
     end
 
-  // Load the samples
-  logic write1_loaded;
-  logic write2_loaded;
-  logic written_before;
+  // Filter the new sample against the one loaded before it
+  // y = K D1 - (S[n] - S[n-1]) with S = D2 + K DB1, all in Q.12. Its value
+  // lies between -253921 and 380866, so 20 bits carry it without a wrap.
+  wire [19:0] k_d1       = 20'(coef) * 20'(hold_d1);
+  wire [19:0] sum_now    = {3'b0, hold_d2, 12'b0} + 20'(coef) * 20'(hold_db1);
+  wire [19:0] sum_before = {3'b0, d2, 12'b0} + 20'(coef) * 20'(db1);
+  wire [19:0] filtered   = k_d1 - sum_now + sum_before;
+  wire        below      = filtered[19];
+  wire        above      = !filtered[19] && |filtered[18:16];
 
-  wire written = write1 != write1_loaded && write2 != write2_loaded;
+  // Load the samples
+  logic       write1_loaded;
+  logic       write2_loaded;
+  logic       written_before;
+  logic [1:0] blocked_before;
+  logic       test_meta;
+  logic       test_sync;
+  logic       tester_flag;
+
+  wire written    = write1 != write1_loaded && write2 != write2_loaded;
+  wire over_range = !written || !written_before || !hold_valid1 || !hold_valid2 || below || above;
+  wire blocked    = over_range || tester_flag;
+
+  // Flag tester mode. The drivers take the forced states as soon as test
+  // rises, a load before the synchroniser sees it, so test sets the flag
+  // asynchronously. It clears from the first synchroniser stage, a load after
+  // test falls, when the drivers have taken tin_b and tin2 back.
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(negedge ck_b or negedge rst_n or posedge test)
+    if (!rst_n)    tester_flag <= 1'b0;
+    else if (test) tester_flag <= 1'b1;
+    else           tester_flag <= test_meta;
+  /* verilator lint_on SYNCASYNCNET */
 
   // The holding registers and write bits are read without synchronisers.
   // Every write lands within two ring periods (170 ns at 12 MHz) of the rise
   // of tin_b, and this edge comes 250 ns after the rise of ck_b, so they are
   // static here while tin_b stays within 40 ns of ck_b. The sample after a
   // missed write is flagged too, because the next write spans the gap.
+  // A code is valid two samples after the last over-range or tester sample,
+  // because its difference reaches back to the sample before it and the
+  // forced ring states leave counts that no conversion made.
   always_ff @(negedge ck_b or negedge rst_n)
     if (!rst_n) begin
       d1             <= '0;
       d2             <= '0;
       db1            <= '0;
+      code           <= '0;
+      valid          <= 1'b0;
       ovr            <= 1'b0;
       write1_loaded  <= 1'b0;
       write2_loaded  <= 1'b0;
       written_before <= 1'b0;
+      blocked_before <= 2'b11;
     end else begin
       d1             <= hold_d1;
       d2             <= hold_d2;
       db1            <= hold_db1;
-      ovr            <= !written || !written_before || !hold_valid1 || !hold_valid2;
+      code           <= below ? 16'h0000 : above ? 16'hffff : filtered[15:0];
+      valid          <= !blocked && !(|blocked_before);
+      ovr            <= over_range;
       write1_loaded  <= write1;
       write2_loaded  <= write2;
       written_before <= written;
+      blocked_before <= {blocked_before[0], blocked};
     end
 
   // Step through the tester sequence. Counted in ck_b falling edges from the
@@ -155,8 +194,6 @@ module hoot_logic
 
   state_t     state;
   state_t     state_next;
-  logic       test_meta;
-  logic       test_sync;
   logic [7:0] hold_count;
   logic       force_slow;
   logic [2:0] phase;

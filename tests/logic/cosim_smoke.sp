@@ -9,6 +9,13 @@ HOOT logic d_cosim smoke test
 * (1843.05 ns), and tin2 is high at 1877.05, 1911.05 and 1945.05 ns, so DB1 = 3.
 * Ring 2 ends at 1610.05 ns and 2000.05 ns, so D2 = 10. Each sample is read
 * 20 ns after the falling edge of ck_b that follows the tin_b rise.
+*
+* The code of each sample follows from the filter's equation with the default
+* coefficient (1589), the counts above and those of the sample before, in
+* Q.12: y = 1589 D1 - (4096 D2 + 1589 DB1) + (4096 D2' + 1589 DB1'). At 2770 ns
+* y = 25424 - 79590 + 45727 = -8439, so the code saturates at 0 and sets ovr.
+* Valid rises at the third sample after the last one with ovr set. An unknown
+* code bit reads as half a unit, so the code check also fails on it.
 
 .param vdd=1.2
 .include ../../build/cosim/hoot_cosim_model.spice
@@ -69,27 +76,46 @@ acheck [d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4
 + db1_0 db1_1 db1_2 db1_3 db1_4 ovr]
 + [b_d1_0 b_d1_1 b_d1_2 b_d1_3 b_d1_4 b_d2_0 b_d2_1 b_d2_2 b_d2_3 b_d2_4
 + b_db1_0 b_db1_1 b_db1_2 b_db1_3 b_db1_4 b_ovr] check_bits
-.model check_bits dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+.model check_bits dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
+
+* Reach the code and valid inside the logic
+acode [xlogic.code_0 xlogic.code_1 xlogic.code_2 xlogic.code_3 xlogic.code_4
++ xlogic.code_5 xlogic.code_6 xlogic.code_7 xlogic.code_8 xlogic.code_9
++ xlogic.code_10 xlogic.code_11 xlogic.code_12 xlogic.code_13 xlogic.code_14
++ xlogic.code_15 xlogic.valid]
++ [b_code_0 b_code_1 b_code_2 b_code_3 b_code_4 b_code_5 b_code_6 b_code_7
++ b_code_8 b_code_9 b_code_10 b_code_11 b_code_12 b_code_13 b_code_14 b_code_15
++ b_valid] check_bits
 
 .control
 set num_threads=1
 option noinit
 tran 100p 5300n
 eprvcd tin2_q d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4
-+ db1_0 db1_1 db1_2 db1_3 db1_4 ovr > hoot_logic_smoke.vcd
++ db1_0 db1_1 db1_2 db1_3 db1_4 ovr xlogic.valid xlogic.code_0 xlogic.code_1
++ xlogic.code_2 xlogic.code_3 xlogic.code_4 xlogic.code_5 xlogic.code_6
++ xlogic.code_7 xlogic.code_8 xlogic.code_9 xlogic.code_10 xlogic.code_11
++ xlogic.code_12 xlogic.code_13 xlogic.code_14 xlogic.code_15 > hoot_logic_smoke.vcd
 echo "smoke: wrote hoot_logic_smoke.vcd"
 
 let d1 = b_d1_0 + 2*b_d1_1 + 4*b_d1_2 + 8*b_d1_3 + 16*b_d1_4
 let d2 = b_d2_0 + 2*b_d2_1 + 4*b_d2_2 + 8*b_d2_3 + 16*b_d2_4
 let db1 = b_db1_0 + 2*b_db1_1 + 4*b_db1_2 + 8*b_db1_3 + 16*b_db1_4
 let ovr_bit = b_ovr
+let code = b_code_0 + 2*b_code_1 + 4*b_code_2 + 8*b_code_3 + 16*b_code_4
++ + 32*b_code_5 + 64*b_code_6 + 128*b_code_7 + 256*b_code_8 + 512*b_code_9
++ + 1024*b_code_10 + 2048*b_code_11 + 4096*b_code_12 + 8192*b_code_13
++ + 16384*b_code_14 + 32768*b_code_15
+let valid_bit = b_valid
 
 * Compare each sample with the hand counts
 compose read_ns values 770 1270 1770 2270 2770 3270 3770 4270 4770 5270
 compose want_d1 values 0 15 16 12 16 16 13 14 16 14
 compose want_db1 values 0 10 14 3 14 9 4 10 10 11
 compose want_d2 values 0 13 14 10 14 14 12 12 14 12
-compose want_ovr values 1 0 0 0 0 0 0 0 0 0
+compose want_ovr values 1 0 0 0 1 0 0 0 0 0
+compose want_code values 0 22917 14972 52931 0 33369 36794 12712 17232 28849
+compose want_valid values 0 0 0 1 0 0 0 1 1 1
 let passed = 0
 let failed = 0
 let index = 0
@@ -100,29 +126,38 @@ repeat 10
   let db1_want = want_db1[index]
   let d2_want = want_d2[index]
   let ovr_want = want_ovr[index]
+  let code_want = want_code[index]
+  let valid_want = want_valid[index]
   let got_d1 = -1
   let got_db1 = -1
   let got_d2 = -1
   let got_ovr = -1
+  let got_code = -1
+  let got_valid = -1
   meas tran got_d1 find d1 at=$&at
   meas tran got_db1 find db1 at=$&at
   meas tran got_d2 find d2 at=$&at
   meas tran got_ovr find ovr_bit at=$&at
+  meas tran got_code find code at=$&at
+  meas tran got_valid find valid_bit at=$&at
   let ok = 1
-  if got_ovr <> ovr_want
+  if got_ovr <> ovr_want | got_valid <> valid_want
     let ok = 0
   end
-  if ovr_want = 0
+  if index > 0
     if got_d1 <> d1_want | got_db1 <> db1_want | got_d2 <> d2_want
+      let ok = 0
+    end
+    if abs(got_code - code_want) > 0.25
       let ok = 0
     end
   end
   if ok
     let passed = passed + 1
-    echo "smoke: sample at $&t_ns ns: D1 $&got_d1 DB1 $&got_db1 D2 $&got_d2 ovr $&got_ovr, ok"
+    echo "smoke: sample at $&t_ns ns: D1 $&got_d1 DB1 $&got_db1 D2 $&got_d2 ovr $&got_ovr code $&got_code valid $&got_valid, ok"
   else
     let failed = failed + 1
-    echo "smoke: sample at $&t_ns ns: D1 $&got_d1 DB1 $&got_db1 D2 $&got_d2 ovr $&got_ovr, expected D1 $&d1_want DB1 $&db1_want D2 $&d2_want ovr $&ovr_want"
+    echo "smoke: sample at $&t_ns ns: D1 $&got_d1 DB1 $&got_db1 D2 $&got_d2 ovr $&got_ovr code $&got_code valid $&got_valid, expected D1 $&d1_want DB1 $&db1_want D2 $&d2_want ovr $&ovr_want code $&code_want valid $&valid_want"
   end
   let index = index + 1
 end

@@ -14,15 +14,18 @@ module hoot_logic_tb;
   logic       ck_b      = 1'b0;
   logic       r1        = 1'b0;
   logic       r2        = 1'b0;
-  logic       tin_b     = 1'b0;
-  logic       tin2;
-  logic [4:0] d1;
-  logic [4:0] d2;
-  logic [4:0] db1;
-  logic       ovr;
-  logic       force1;
-  logic       force2;
-  logic       sdo;
+  logic        tin_b     = 1'b0;
+  logic [11:0] coef      = hoot_pkg::COEF_RESET;
+  logic        tin2;
+  logic [4:0]  d1;
+  logic [4:0]  d2;
+  logic [4:0]  db1;
+  logic [15:0] code;
+  logic        valid;
+  logic        ovr;
+  logic        force1;
+  logic        force2;
+  logic        sdo;
 
   hoot_logic dut (.*);
 
@@ -76,11 +79,13 @@ module hoot_logic_tb;
     forever #((ring2_state ? ring2_slow : ring2_fast) / 2) r2 = !r2;
   end
 
+  // Set the rings and the coefficient K = (F_F2 - F_S2) / F_F1 that matches them
   task automatic set_rings(real slow1_mhz, real fast1_mhz, real slow2_mhz, real fast2_mhz);
     ring1_slow = 1.0e6 / slow1_mhz;
     ring1_fast = 1.0e6 / fast1_mhz;
     ring2_slow = 1.0e6 / slow2_mhz;
     ring2_fast = 1.0e6 / fast2_mhz;
+    coef       = 12'($rtoi(4096.0 * (fast2_mhz - slow2_mhz) / fast1_mhz + 0.5));
   endtask
 
   // Stand in for the propagator: tin2 rises after the second r1 edge that
@@ -221,6 +226,14 @@ module hoot_logic_tb;
   int unsigned ring1_ends_loaded;
   int unsigned ring2_ends_loaded;
   bit          written_before;
+  int          d2_before;
+  int          db1_before;
+  bit [1:0]    test_before;
+  bit          test_seen;
+  bit [1:0]    blocked_before;
+
+  // Note each rise of test between loads
+  always @(posedge test) test_seen = 1'b1;
 
   always @(negedge rst_n) begin
     ring1_total       = 0;
@@ -242,12 +255,29 @@ module hoot_logic_tb;
     ring1_ends_loaded = 0;
     ring2_ends_loaded = 0;
     written_before    = 1'b0;
+    d2_before         = 0;
+    db1_before        = 0;
+    test_before       = 2'b00;
+    test_seen         = test;
+    blocked_before    = 2'b11;
   end
 
-  // Check every sample 5 ns after its load
+  // Check every sample 5 ns after its load. The code is checked against the
+  // filter's equation on the counts that the logic loaded, which are checked
+  // against the edge counts in turn.
   int case_samples;
   int case_flagged;
+  int case_saturated;
+  int case_invalid;
   int last_flagged;
+  int last_saturated;
+  int last_invalid;
+  int saturated_high;
+  int saturated_low;
+  int rising_sums;
+  int falling_sums;
+  int case_codes[$];
+  int last_codes[$];
 
   function automatic int unsigned clip(int unsigned count);
     return count > 31 ? 31 : count;
@@ -258,11 +288,19 @@ module hoot_logic_tb;
     bit          previous;
     bit          saturated;
     bit          want_ovr;
+    bit          want_valid;
+    bit          blocked;
+    bit          tester;
     int unsigned want_d1;
     int unsigned want_db1;
     int unsigned want_d2;
     int unsigned ring1_ends_before;
     int unsigned ring2_ends_before;
+    int          k;
+    int          sum_now;
+    int          sum_before;
+    int          want_y;
+    int          want_code;
     written   = ring1_ends != ring1_ends_loaded && ring2_ends != ring2_ends_loaded;
     saturated = ring1_d1 >= 31 || ring2_d2 >= 31;
     previous  = written_before;
@@ -270,6 +308,10 @@ module hoot_logic_tb;
     want_d1   = clip(ring1_d1);
     want_db1  = clip(ring1_db1);
     want_d2   = clip(ring2_d2);
+    tester    = test_seen || test_before[1];
+    test_seen = test;
+    test_before = {test_before[0], test};
+    k         = int'(coef);
     ring1_ends_before = ring1_ends_loaded;
     ring2_ends_before = ring2_ends_loaded;
     ring1_ends_loaded = ring1_ends;
@@ -277,6 +319,15 @@ module hoot_logic_tb;
     written_before    = written;
     #5_000;
     if (rst_n) begin
+      sum_now    = 4096 * int'(d2) + k * int'(db1);
+      sum_before = 4096 * d2_before + k * db1_before;
+      want_y     = k * int'(d1) - (sum_now - sum_before);
+      want_code  = want_y < 0 ? 0 : want_y > 65535 ? 65535 : want_y;
+      blocked    = want_ovr || want_code != want_y || tester;
+      want_valid = !blocked && blocked_before == 2'b00;
+      blocked_before = {blocked_before[0], blocked};
+      d2_before  = int'(d2);
+      db1_before = int'(db1);
       case_samples++;
       if (want_ovr) begin
         case_flagged++;
@@ -284,11 +335,21 @@ module hoot_logic_tb;
                  $realtime / 1000.0, ring1_ends - ring1_ends_before, ring2_ends - ring2_ends_before,
                  previous, ring1_d1, ring2_d2);
       end
-      check(ovr == want_ovr && (want_ovr || (d1 == 5'(want_d1) && db1 == 5'(want_db1)
-                                             && d2 == 5'(want_d2))),
+      if (want_y > 65535) saturated_high++;
+      if (want_y < 0) saturated_low++;
+      if (want_code != want_y) case_saturated++;
+      if (!want_valid) case_invalid++;
+      if (want_valid && sum_now > sum_before) rising_sums++;
+      if (want_valid && sum_now < sum_before) falling_sums++;
+      case_codes.push_back(want_valid ? int'(code) : -1);
+      check(ovr == (want_ovr || want_code != want_y)
+            && (want_ovr || (d1 == 5'(want_d1) && db1 == 5'(want_db1) && d2 == 5'(want_d2))),
             $sformatf("sample at %0.1f ns: D1 %0d DB1 %0d D2 %0d ovr %0d, want %0d %0d %0d %0d",
                       $realtime / 1000.0, d1, db1, d2, ovr, want_d1, want_db1, want_d2,
-                      want_ovr));
+                      want_ovr || want_code != want_y));
+      check(code == 16'(want_code) && valid == want_valid,
+            $sformatf("sample at %0.1f ns: code %0d valid %0d, want %0d %0d (y %0d, K %0d)",
+                      $realtime / 1000.0, code, valid, want_code, want_valid, want_y, k));
     end
   end
 
@@ -314,29 +375,51 @@ module hoot_logic_tb;
     wait (pulses.size() == 0);
     repeat (3) @(negedge ck_b);
     #10_000;
-    $display("hoot_logic_tb: %s: %0d samples, %0d over range", name, case_samples,
-             case_flagged);
+    $display("hoot_logic_tb: %s: %0d samples, %0d over range, %0d saturated, %0d not valid",
+             name, case_samples, case_flagged, case_saturated, case_invalid);
     if (want_flagged >= 0)
       check(case_flagged == want_flagged,
             $sformatf("%s: %0d samples over range, want %0d", name, case_flagged,
                       want_flagged));
-    last_flagged = case_flagged;
-    case_samples = 0;
-    case_flagged = 0;
+    last_flagged   = case_flagged;
+    last_saturated = case_saturated;
+    last_invalid   = case_invalid;
+    last_codes     = case_codes;
+    case_codes.delete();
+    case_samples   = 0;
+    case_flagged   = 0;
+    case_saturated = 0;
+    case_invalid   = 0;
   endtask
 
   // Check that reset clears every output
   task automatic check_reset(string name);
     rst_n = 1'b0;
     #600_000;
-    check(d1 == 0 && d2 == 0 && db1 == 0 && ovr == 0 && force1 == 0 && force2 == 0 && sdo == 0,
-          $sformatf("%s: outputs %b %b %b %b %b %b %b in reset", name, d1, d2, db1, ovr,
-                    force1, force2, sdo));
+    check(d1 == 0 && d2 == 0 && db1 == 0 && code == 0 && valid == 0 && ovr == 0 && force1 == 0
+          && force2 == 0 && sdo == 0,
+          $sformatf("%s: outputs %b %b %b %h %b %b %b %b %b in reset", name, d1, d2, db1, code,
+                    valid, ovr, force1, force2, sdo));
     rst_n = 1'b1;
     $display("hoot_logic_tb: %s: outputs cleared", name);
-    case_samples = 0;
-    case_flagged = 0;
+    case_samples   = 0;
+    case_flagged   = 0;
+    case_saturated = 0;
+    case_invalid   = 0;
+    case_codes.delete();
   endtask
+
+  // Average the valid codes of the last case after its first samples, in units of y
+  function automatic real mean_code(int skip, output int count);
+    real total = 0.0;
+    count = 0;
+    foreach (last_codes[i])
+      if (i >= skip && last_codes[i] >= 0) begin
+        total += real'(last_codes[i]) / 4096.0;
+        count++;
+      end
+    return count > 0 ? total / count : 0.0;
+  endfunction
 
   // Count each ring's edges over the tester windows
   bit          window_slow;
@@ -377,7 +460,10 @@ module hoot_logic_tb;
   // falling edge after test rises: force from edge 3, the slow window from
   // edge 4 to 4 + N, the fast one from 5 + N to 5 + 2N, where done begins.
   // The shift clock starts sclk_delay after done.
-  task automatic run_tester(string name, bit long_hold, real sclk_delay, bit abort_first);
+  int leave_loads;
+
+  task automatic run_tester(string name, bit long_hold, real sclk_delay, bit abort_first,
+                            real test_delay);
     int          hold = long_hold ? 256 : 16;
     bit          force_ok = 1'b1;
     logic [55:0] shifted;
@@ -400,7 +486,7 @@ module hoot_logic_tb;
     end
 
     @(posedge ck_b);
-    #100_000;
+    #(test_delay);
     test = 1'b1;
     count_s1 = 0;
     count_f1 = 0;
@@ -447,11 +533,29 @@ module hoot_logic_tb;
     sclk_on = 1'b0;
     #1_000;
     check(!force1 && !force2, $sformatf("%s: force stays high after test falls", name));
+
+    // Count the loads until valid returns. The first two still see the
+    // synchronised test, and the next two are the samples after it.
+    leave_loads = 0;
+    do begin
+      @(negedge ck_b);
+      #5_000;
+      leave_loads++;
+    end while (!valid && leave_loads < 20);
+    $display("hoot_logic_tb: %s: valid again at load %0d after test falls", name, leave_loads);
+    check(leave_loads == 5, $sformatf("%s: valid again at load %0d after test falls, want 5",
+                                      name, leave_loads));
   endtask
 
   // Run the cases
   initial begin
     real skew;
+    real mean_short;
+    real mean_long;
+    real want_short;
+    real want_long;
+    int  count_short;
+    int  count_long;
     $display("hoot_logic_tb: start");
     #1;
     check_reset("power-up reset");
@@ -481,6 +585,44 @@ module hoot_logic_tb;
       for (int i = 0; i < 10; i++) add_pulse(skew + uniform(-2.0, 2.0), uniform(5.0, 250.0));
     end
     finish_case("random high time and skew", 0);
+
+    // Check the mean code of the shortest and longest high time against
+    // y = K F_F1 T_CK - K (F_F1 - F_S1) T_IN, the residue averaging out
+    for (int i = 0; i < 24; i++) add_pulse(0.0, 5.0);
+    finish_case("5 ns input", 0);
+    mean_short = mean_code(5, count_short);
+    for (int i = 0; i < 24; i++) add_pulse(0.0, 250.0);
+    finish_case("250 ns input", 0);
+    mean_long  = mean_code(5, count_long);
+    want_short = real'(coef) / 4096.0 * (29.1 * 0.5 - (29.1 - 18.3) * 0.005);
+    want_long  = real'(coef) / 4096.0 * (29.1 * 0.5 - (29.1 - 18.3) * 0.25);
+    $display("hoot_logic_tb: mean y %0.3f over %0d samples at 5 ns (ideal %0.3f), %0.3f over %0d at 250 ns (ideal %0.3f)",
+             mean_short, count_short, want_short, mean_long, count_long, want_long);
+    check(count_short >= 15 && count_long >= 15, "too few valid codes at 5 ns or 250 ns");
+    check(mean_short > want_short - 0.2 && mean_short < want_short + 0.2,
+          "mean code at 5 ns off the ideal");
+    check(mean_long > want_long - 0.2 && mean_long < want_long + 0.2,
+          "mean code at 250 ns off the ideal");
+    check(mean_short - mean_long > 0.8 * (want_short - want_long)
+          && mean_short - mean_long < 1.2 * (want_short - want_long),
+          "mean code step from 5 ns to 250 ns off the ideal");
+
+    // Drive y above the code's range with K near 1 and fast rings
+    set_rings(30.0, 40.0, 30.0, 40.0);
+    coef = 12'd4095;
+    for (int i = 0; i < 8; i++) add_pulse(0.0, 5.0);
+    finish_case("K near 1 and large D1", 0);
+    check(last_saturated >= 6 && last_invalid >= last_saturated,
+          $sformatf("K near 1 and large D1: %0d saturated and %0d not valid, want 6 or more saturated",
+                    last_saturated, last_invalid));
+
+    // Drive y below zero with K = 0, so that y = -(D2[n] - D2[n-1])
+    set_rings(18.3, 29.1, 17.8, 28.6);
+    coef = 12'd0;
+    for (int i = 0; i < 16; i++) add_pulse(0.0, uniform(5.0, 250.0));
+    finish_case("K of 0", 0);
+    check(last_saturated >= 3, $sformatf("K of 0: %0d samples below 0, want 3 or more", last_saturated));
+    set_rings(18.3, 29.1, 17.8, 28.6);
 
     set_rings(18.3, 29.1, 70.0, 80.0);
     for (int i = 0; i < 6; i++) add_pulse(0.0, 120.0);
@@ -512,17 +654,23 @@ module hoot_logic_tb;
     for (int i = 0; i < 4; i++) add_pulse(20.0, 60.0);
     finish_case("restart after reset", -1);
 
-    run_tester("tester, 16-period hold", 1'b0, 1_000_000.0, 1'b1);
+    run_tester("tester, 16-period hold", 1'b0, 1_000_000.0, 1'b1, 100_000.0);
     finish_case("samples during the 16-period hold", -1);
 
-    run_tester("tester, 256-period hold, sclk 200 ns after the hold", 1'b1, 200_000.0, 1'b0);
+    run_tester("tester, 256-period hold, sclk 200 ns after the hold", 1'b1, 200_000.0, 1'b0,
+               100_000.0);
     finish_case("samples during the 256-period hold", -1);
 
-    run_tester("tester, 16-period hold again", 1'b0, 250_000.0, 1'b0);
+    run_tester("tester, 16-period hold, test rising after a load", 1'b0, 250_000.0, 1'b0,
+               400_000.0);
     finish_case("samples during the second 16-period hold", -1);
 
     $display("hoot_logic_tb: smallest margin from a write to its load %0.1f ns, from a load to the next write %0.1f ns",
              setup_margin / 1000.0, hold_margin / 1000.0);
+    $display("hoot_logic_tb: %0d codes saturated high, %0d low; S rose in %0d valid samples and fell in %0d",
+             saturated_high, saturated_low, rising_sums, falling_sums);
+    check(saturated_high >= 6 && saturated_low >= 3, "too few saturated codes");
+    check(rising_sums >= 20 && falling_sums >= 20, "too few valid samples of either sign of S[n] - S[n-1]");
     check(misplaced_writes == 0,
           $sformatf("%0d ring writes away from the edge that the period rule gives",
                     misplaced_writes));

@@ -4,22 +4,25 @@
 
 module hoot_reset_tb;
 
-  logic       rst_n = 1'b1;
-  logic       test = 1'b0;
-  logic       hold_long = 1'b0;
-  logic       sclk = 1'b0;
-  logic       ck_b = 1'b0;
-  logic       r1 = 1'b0;
-  logic       r2 = 1'b0;
-  logic       tin2 = 1'b0;
-  logic       tin_b = 1'b0;
-  logic [4:0] d1;
-  logic [4:0] d2;
-  logic [4:0] db1;
-  logic       ovr;
-  logic       force1;
-  logic       force2;
-  logic       sdo;
+  logic        rst_n = 1'b1;
+  logic        test = 1'b0;
+  logic        hold_long = 1'b0;
+  logic        sclk = 1'b0;
+  logic        ck_b = 1'b0;
+  logic        r1 = 1'b0;
+  logic        r2 = 1'b0;
+  logic        tin2 = 1'b0;
+  logic        tin_b = 1'b0;
+  logic [11:0] coef = hoot_pkg::COEF_RESET;
+  logic [4:0]  d1;
+  logic [4:0]  d2;
+  logic [4:0]  db1;
+  logic [15:0] code;
+  logic        valid;
+  logic        ovr;
+  logic        force1;
+  logic        force2;
+  logic        sdo;
 
   hoot_logic dut (.*);
 
@@ -30,15 +33,15 @@ module hoot_reset_tb;
   // Count unknown output bits at one instant
   task automatic check_known(string when);
     int unknown;
-    unknown = $countbits({d1, d2, db1, ovr, force1, force2, sdo}, 1'bx, 1'bz);
+    unknown = $countbits({d1, d2, db1, code, valid, ovr, force1, force2, sdo}, 1'bx, 1'bz);
     unknown_outputs += unknown;
     if (unknown == 0) begin
       passed++;
       $display("hoot_reset_tb: %s: outputs known", when);
     end else begin
       failed++;
-      $display("hoot_reset_tb: %s: %0d unknown output bits (d1 %b d2 %b db1 %b ovr %b force %b%b sdo %b)",
-               when, unknown, d1, d2, db1, ovr, force1, force2, sdo);
+      $display("hoot_reset_tb: %s: %0d unknown output bits (d1 %b d2 %b db1 %b code %b valid %b ovr %b force %b%b sdo %b)",
+               when, unknown, d1, d2, db1, code, valid, ovr, force1, force2, sdo);
     end
   endtask
 

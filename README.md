@@ -1,6 +1,6 @@
 # HOOT
 
-HOOT is a second-order frequency-shift-oscillator time-to-digital converter macro on IHP SG13G2 (sg13_lv devices, 1.2 V). It turns the high time of a pulse-width input `tin` (5 to 250 ns in each 500 ns period of the 2 MHz sample clock `ck`) into counts with about 10 bits of resolution in a 20 kHz band. Two matched 17-stage current-starved rings with long-gate inverters do the conversion. Ring 1 runs slow while `tin` is high, a propagator of two dynamic flip-flops passes its residue to ring 2 as the pulse `tin2`, and edge counters in each ring's clock domain give `D1`, `DB1` and `D2`. The long-gate inverters keep ring 1's cycle jitter low, because that jitter is not noise-shaped and sets the converter's floor.
+HOOT is a second-order frequency-shift-oscillator time-to-digital converter macro on IHP SG13G2 (sg13_lv devices, 1.2 V). It turns the high time of a pulse-width input `tin` (5 to 250 ns in each 500 ns period of the 2 MHz sample clock `ck`) into counts with about 10 bits of resolution in a 20 kHz band. Two matched 17-stage current-starved rings with long-gate inverters do the conversion. Ring 1 runs slow while `tin` is high, a propagator of two dynamic flip-flops passes its residue to ring 2 as the pulse `tin2`, and edge counters in each ring's clock domain give `D1`, `DB1` and `D2`. The output filter forms `y = K D1 - Δ(D2 + K DB1)`, which cancels ring 1's residue and leaves ring 2's shaped twice. The long-gate inverters keep ring 1's cycle jitter low, because that jitter is not noise-shaped and sets the converter's floor.
 
 ```
                        iref ──► hoot_bias
@@ -12,14 +12,14 @@ HOOT is a second-order frequency-shift-oscillator time-to-digital converter macr
                      │ clear                      ▼    ▼                             │
                      └───────────────────────► hoot_qnp ──────────── tin2 ───────────┤
                                                   │    │                             │
- ck ──► hoot_buf ─ ck_b ──────────────────────► logic: counters, tester ◄────────────┘
+ ck ──► hoot_buf ─ ck_b ──────────────────► logic: counters, tester, filter ◄────────┘
                                                   │
-                                  d1, d2, db1, ovr, sdo, force1, force2
+                     d1, d2, db1, code, valid, ovr, sdo, force1, force2
 ```
 
 ## Results
 
-The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (`make extracted`, `doc/notes/ci-time.md`), which is the same circuit with 18% fewer device evaluations in the core. The model is not built yet, so no figure comes from the model. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 37706b2 (called the CI run of 37706b2 below), whose circuits, netlists and simulator options are those of this commit. Against the CI run of 3e61a8e, which simulated Magic's netlists with every finger apart, the ring frequencies moved by 0.26% at most, the jitter estimates by 1% at most and the settling times by 64 ns at most. The devices are the same, so these are the integration errors of runs stepped differently: rerun at reltol 1e-5, the two netlists gave `rings` frequencies within 0.012% of each other at `tt` (`doc/notes/ci-time.md`). The tester's count errors moved with its earlier clock.
+The leaf cells `hoot_bias`, `hoot_qnp`, `hoot_drive` and `hoot_buf` are simulated from their schematics. `hoot_stage` and `hoot_rings` are drawn by `layout/hoot_rings.py` and simulated from their extracted netlists (capacitance only), so the ring frequencies, the start-up and the converter runs below include the drawn pair's wiring. The benches simulate Magic's extraction with each transistor's parallel fingers merged into one instance (`make extracted`, `doc/notes/ci-time.md`), which is the same circuit with 18% fewer device evaluations in the core. The real-number model (`model/`) runs the same logic as the transistors and takes its ring frequencies, cycle jitter and bias noise from `rings` and `ring_noise` at its own corner; figures from it say so. Unless a figure names another run, it comes from the run of `.ci/run` in a fresh clone of commit 37706b2 (called the CI run of 37706b2 below), whose circuits, netlists and simulator options are those of this commit. Against the CI run of 3e61a8e, which simulated Magic's netlists with every finger apart, the ring frequencies moved by 0.26% at most, the jitter estimates by 1% at most and the settling times by 64 ns at most. The devices are the same, so these are the integration errors of runs stepped differently: rerun at reltol 1e-5, the two netlists gave `rings` frequencies within 0.012% of each other at `tt` (`doc/notes/ci-time.md`). The tester's count errors moved with its earlier clock.
 
 ![The drawn ring pair](doc/hoot_rings.png)
 
@@ -61,6 +61,37 @@ Every long run of the CI runs of 3e61a8e, d784ca7 and 37706b2 went through, with
 
 Over 10 mismatch samples at `tt`, `rings` gave `f_min_mhz` 19.11 to 19.20 and `ratio_min` 1.623 to 1.627 (rows `f_min_mismatch` and `ratio_mismatch` met), and `start_en` gave 28.59 to 29.32 MHz for ring 1 and 28.58 to 29.12 MHz for ring 2, the faster of the start 500 ns after `en` rises and the restart after a drop with `n16` mid-swing (rows `start_one_edge_ring1_mismatch` and `start_one_edge_ring2_mismatch` met; a three-edge start runs near 87 MHz). The frequencies are below the settled 31 MHz of `startup` because the bias lines have not settled 500 ns after `en`.
 
+### Model and agreement
+
+The `model` bench runs short `rings` and `ring_noise` runs at its own corner and sample, fits white and 1/f parts to each state's in-band bias noise, and runs the model with every noise term on: the tester sequence with the 256-period hold, then 20,000 samples of the specification's sine. The figures below come from the model, fed by the extracted pair and stage and the schematic bias bank (`signoff sim` of `model` at each corner and at two mismatch samples of `tt` and `ff_hot`, on the model and benches of this commit, before `valid` was blocked from the rise of `test`, which the sine's samples do not reach).
+
+| Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
+|---|---|---|---|---|---|
+| SNDR, 20 kHz band (dB) | at least 58 | 65.66 | 64.45 | 64.43 | 65.41 |
+| SFDR (dB) | stretch: at least 72 | 77.71 | 76.86 | 76.99 | 78.11 |
+| Gain mismatch before / after calibration (%) | after: at most 1 | 0.022 / 0.022 | 9.92 / 0.029 | 11.98 / 0.066 | 3.08 / 0.026 |
+| Coefficient written by the tester (Q0.12) | | 1589 | 1446 | 1420 | 1640 |
+| Noise slope, 100 to 500 kHz (dB/decade) | project row: 30 to 50 | 37.1 | 34.3 | 41.3 | 34.8 |
+
+Over the two mismatch samples each at `tt` and `ff_hot` that these runs took, the SNDR was 65.31 to 66.03 dB and the gain mismatch after calibration 0.003 to 0.027%. CI runs the ten samples of the rows `sndr_mismatch` and `gain_mismatch_after_mismatch`. Under a planted fault that draws the bias bank's PMOS diode at the legs' length (`tests/faults/bias_diode_area.patch`), the bias noise rose to 152 ppm and the SNDR at `tt` fell to 54.5 dB.
+
+The bias noise sets the SNDR. Rerun with each term alone at `tt`, quantization gives 74.3 dB, the cycle jitter about 72 dB and the bias noise 65.9 to 66.7 dB (`doc/notes/model-noise-terms.md`). In-band supply noise acts as the bias noise does: 70 uV rms took the SNDR at `tt` to 59.3 to 60.2 dB at the sensitivities of design review finding 21. The pull of ring 1 by ring 2 recorded on the extracted pair (372 ppm) moved the mean SNDR by -0.10 dB over 20 seeds, so `model` runs without it (`doc/notes/model-pulling.md`). The propagator's aperture is left out of `model` (about 0.2 ns on 0.4% of the samples, near -99 dB in band). The slope reads 34 to 41 dB a decade, against 37.5 for pure second-order shaping over that range; ring 1's unshaped jitter and bias noise lift its low end, which is the likely reason it falls below that at three corners, though no run separated it.
+
+The `agree` bench runs the core with its logic over the 100-period ramp of `tests/cases/ramp100.txt` on transistors, in two halves side by side, and the model with jitter off on the same halves. The model takes its frequencies and delays from a short run at the ramp's simulator options, and both ring phases are re-read from the transistor run at every rise of `tin_b`. The figures below come from `signoff sim` of `agree` at the four corners on the circuits, benches and simulator options of this commit (extracted pair, schematic leaf cells; a scratch copy of the tree, 59 minutes of wall time with ten to twelve simulations sharing the 8 cores).
+
+| Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
+|---|---|---|---|---|---|
+| Largest count difference, `D1` or `D2`, model against transistors | at most 1 | 0 | 0 | 1 | 1 |
+| Largest phase error of either ring at a rise of `tin_b` (cycles) | project row: at most 0.02 | 0.0131 | 0.0064 | 0.0098 | 0.0117 |
+| Late launches of the propagator / aperture handed to the model (ns) | | 1 / 0.090 | 0 / 0 | 1 / 0.119 | 0 / 0 |
+| Smallest gap of an on-time launch (ns) | | 1.158 | 0.356 | 1.206 | 0.285 |
+| Samples that disagree with the waveforms (of 100) | | 1 | 0 | 1 | 0 |
+| Analog power over the ramp (uW) | | 114.3 | 77.6 | 87.0 | 155.4 |
+| Smallest write-to-load margin (ns) | | 147.8 | 147.8 | 154.1 | 122.8 |
+| Ring 1 slow / fast at the ramp's options (MHz) | | 19.079 / 30.984 | 19.728 / 30.351 | 21.066 / 32.090 | 15.814 / 26.196 |
+
+The one disagreeing sample at `tt` and at `ss_hot` is the propagator's aperture: `tin_b` fell 0.090 ns and 0.119 ns before an `r1` rise, `tin2` was launched on the third rise, and the check of `convert` counts a pulse that does not start on the second rise as bad, although the counts agreed with the waveforms. The model launched no pulse late at any corner, because it runs each state at its settled frequency, while the transistor rings run about 0.5% slow in the first slow periods and 0.4% fast in the first fast periods after a change of state, which moves the model's `r1` rises at a fall of `tin_b` by up to about 0.35 ns against the transistors' (`doc/notes/agree-launch-in-model.md`). The largest count difference stayed within one count at every corner (`D1` or `D2` 1 and `DB1` 1 at `ss_hot` and `ff_hot`, none at `tt` and `ss_cold`). The phase errors stay under 0.02 cycle because the model is re-synchronised at every rise of `tin_b`. Each `agree` run took 85 to 86 CPU minutes, two ramp halves of 2,410 to 2,530 CPU s and the short run, against the plan's 55 to 60 (listed in `signoff/pending` as `review_agree_cost`).
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog and the project's sign-off tool `signoff`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item listed in `signoff/pending`.
@@ -71,7 +102,7 @@ Run the main bench (the converter on transistors with its logic, at the typical 
 make sim-tt
 ```
 
-Run the tests (the waveform measurements and the logic's unit tests). The first run installs pytest if it is missing:
+Run the tests (the waveform measurements, the spectrum, the model's checks and the logic's unit tests). The first run installs pytest and numpy if they are missing:
 
 ```
 make test
@@ -85,9 +116,10 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 |---|---|
 | `xschem/` | leaf cells (`hoot_bias`, `hoot_stage`, `hoot_rings`, `hoot_qnp`, `hoot_drive`, `hoot_buf`) and their symbols |
 | `spice/` | hand-written levels above the leaf cells (`hoot_ring`, `hoot_core`) and the logic's d_cosim wrapper |
-| `rtl/` | the counters and tester mode in SystemVerilog |
+| `rtl/` | the counters, the tester mode and the output filter in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the analog core, with its testbench |
 | `benches/` | ngspice testbenches |
-| `scripts/` | waveform measurements used by the benches, the finger merge of the extracted netlists, and record runs |
+| `scripts/` | waveform measurements used by the benches, the spectrum, the `model` and `agree` benches, the finger merge of the extracted netlists, and record runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `records/` | configuration of the long runs recorded below |
 | `doc/` | design review and design notes |
@@ -103,10 +135,12 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | `convert` | core and logic, a 1 us preamble, two warm-up periods and 24 periods of a staircase with 5 ns and 20 ns steps, gear at reltol 1e-3 with a 0.2 ns step cap | `bad_samples`, `analog_power_uw`, `write_margin_ns`, `tin2_width_error_ns` | 974 to 1,015 s |
 | `tester` | core and logic in tester mode with the 16-period hold, `ck` from 0.5 us, counts shifted out on `sdo` from 250 ns after the hold, 21.4 us in all, as `convert` | `count_error` and the four counts | 1,422 to 1,480 s |
 | `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 165 to 213 s (analysis time) |
-| `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` | as `convert` | about 3,900 s |
+| `model` | `rings` and `ring_noise` at the bench's corner and sample (with each state's bias noise spectrum), then the model with jitter: the tester sequence with the 256-period hold writes `K` to `coef`, then 20,000 samples of the 10 kHz sine of 120 ns amplitude about 125 ns | `sndr_db`, `sfdr_db`, `gain_mismatch_before_pct`, `gain_mismatch_after_pct`, `noise_slope_db_per_decade`, and the inputs it used | 160 to 210 s |
+| `agree` | a 2.05 us run of the core and logic at the ramp's options for the model's frequencies and delays, beside the 100-period ramp of `tests/cases/ramp100.txt` in two halves (each from the operating point with the 1 us preamble and two warm-up periods, 27.05 us); then the model with jitter off on each half, both ring phases re-read at every rise of `tin_b` | `count_error`, `phase_error_cycles`, `bad_samples`, `analog_power_uw`, `write_margin_ns`, the aperture of the propagator, and the frequencies and delays | about 5,100 CPU s (the halves side by side), 59 minutes of wall time |
+| `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` in one run from the operating point | as `convert`, and `analog_power_uw` | 4,227 s at `tt` |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
-The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
+The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The `model` and `agree` times come from the runs named under Model and agreement, and that of `ramp` from one run at `tt` (4,227 s of analysis with five to seven other simulations on the machine). The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 

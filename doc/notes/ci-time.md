@@ -46,3 +46,11 @@ The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running)
 The benches took about 40% less time than in the CI run of 3e61a8e (39% for `startup` to 52% for `ring_noise`, comparing the middles of the ranges), more than the merge explains. Eight copies of the first 2 us of `convert` (runs L) started together on the idle machine (four on Magic's netlist, four on the merged one, the deck of runs A and AM) took 170 to 177 s and 135 to 142 s, so the merge saves 20% under CI's load. The rest is the machine: the unmerged deck ran at 79 to 88 s per simulated us under that load (runs A and L), where `convert` in the CI runs of 3e61a8e and d784ca7 took 119 to 125 s per us, and in this CI run the merged `convert` took 69 to 72 s per us, as the merged copies did. So on a machine as slow as in those two runs, CI would take about 1.4 to 1.5 times as long (about 49 to 52 minutes).
 
 Not done: a larger step cap (0.25 ns would save about 10% of the iterations, but the note on the time step at a ring edge cannot rank the small caps against each other) and trap, for the stops above.
+
+## The model and the agreement
+
+`model` and `agree` came in later and add about 350 CPU minutes at the plan's budgets. `signoff run` starts its runs in the order of the rows, so the four `agree` runs start only once `convert`, `startup`, `ring_noise`, `rings`, `tester` and `model` have been started, about 20 minutes in, when the `convert` runs end and the `model` runs after them.
+
+The first `agree` ran the 100-period ramp in one run of 52.05 us. At `tt` it took 4,227 s of analysis (ngspice's figure, with five to seven other simulations on the machine), so the whole `agree` run came to about 73 minutes and CI to about 100 minutes, past the 95 that CI is held to. The ramp has no parallelism of its own, and the 0.2 ns step cap sets its time points.
+
+Fix: `agree` cuts the ramp into two halves of 50 periods and runs them side by side, with the short run beside them. Each half starts from the operating point with the ramp's 1 us preamble and its two warm-up periods (27.05 us), so every ramp period is simulated and compared once, and the two warm-ups and the start are simulated twice. The bench takes three cores while `signoff run` counts one, which the idle cores of the last third of CI absorb. The cost is 2 us more of the core a corner, about 2.5 CPU minutes.
