@@ -63,7 +63,7 @@ Over 10 mismatch samples at `tt`, `rings` gave `f_min_mhz` 19.11 to 19.20 and `r
 
 ### Model and agreement
 
-The `model` bench runs short `rings` and `ring_noise` runs at its own corner and sample, fits white and 1/f parts to each state's in-band bias noise, and runs the model with every noise term on: the tester sequence with the 256-period hold, then 20,000 samples of the specification's sine. The figures below come from the model, fed by the extracted pair and stage and the schematic bias bank (`signoff sim` of `model` at each corner and at two mismatch samples of `tt` and `ff_hot`, on the model and benches of this commit, before `valid` was blocked from the rise of `test`, which the sine's samples do not reach).
+The `model` bench runs short `rings` and `ring_noise` runs at its own corner and sample, fits white and 1/f parts to each state's in-band bias noise, and runs the model with every noise term on: the tester sequence with the 256-period hold, then 20,000 samples of the specification's sine. The figures below come from the model, fed by the extracted pair and stage and the schematic bias bank (the CI run of 1a18d94, which gave the same figures to their printed digits as the `signoff sim` runs made while the bench was written).
 
 | Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
 |---|---|---|---|---|---|
@@ -73,11 +73,11 @@ The `model` bench runs short `rings` and `ring_noise` runs at its own corner and
 | Coefficient written by the tester (Q0.12) | | 1589 | 1446 | 1420 | 1640 |
 | Noise slope, 100 to 500 kHz (dB/decade) | project row: 30 to 50 | 37.1 | 34.3 | 41.3 | 34.8 |
 
-Over the two mismatch samples each at `tt` and `ff_hot` that these runs took, the SNDR was 65.31 to 66.03 dB and the gain mismatch after calibration 0.003 to 0.027%. CI runs the ten samples of the rows `sndr_mismatch` and `gain_mismatch_after_mismatch`. Under a planted fault that draws the bias bank's PMOS diode at the legs' length (`tests/faults/bias_diode_area.patch`), the bias noise rose to 152 ppm and the SNDR at `tt` fell to 54.5 dB.
+Over the ten mismatch samples at `tt`, the SNDR was 65.11 to 67.09 dB and the gain mismatch after calibration 0.003 to 0.066% (rows `sndr_mismatch` and `gain_mismatch_after_mismatch` met). Under the planted fault that draws the bias bank's PMOS diode at the legs' length (`tests/faults/bias_diode_area.patch`), the SNDR fell to 53.5 to 54.6 dB at the four corners, and a `signoff sim` of it at `tt` showed the bias noise at 152 ppm.
 
 The bias noise sets the SNDR. Rerun with each term alone at `tt`, quantization gives 74.3 dB, the cycle jitter about 72 dB and the bias noise 65.9 to 66.7 dB (`doc/notes/model-noise-terms.md`). In-band supply noise acts as the bias noise does: 70 uV rms took the SNDR at `tt` to 59.3 to 60.2 dB at the sensitivities of design review finding 21. The pull of ring 1 by ring 2 recorded on the extracted pair (372 ppm) moved the mean SNDR by -0.10 dB over 20 seeds, so `model` runs without it (`doc/notes/model-pulling.md`). The propagator's aperture is left out of `model` (about 0.2 ns on 0.4% of the samples, near -99 dB in band). The slope reads 34 to 41 dB a decade, against 37.5 for pure second-order shaping over that range; ring 1's unshaped jitter and bias noise lift its low end, which is the likely reason it falls below that at three corners, though no run separated it.
 
-The `agree` bench runs the core with its logic over the 100-period ramp of `tests/cases/ramp100.txt` on transistors, in two halves side by side, and the model with jitter off on the same halves. The model takes its frequencies and delays from a short run at the ramp's simulator options, and both ring phases are re-read from the transistor run at every rise of `tin_b`. The figures below come from `signoff sim` of `agree` at the four corners on the circuits, benches and simulator options of this commit (extracted pair, schematic leaf cells; a scratch copy of the tree, 59 minutes of wall time with ten to twelve simulations sharing the 8 cores).
+The `agree` bench runs the core with its logic over the 100-period ramp of `tests/cases/ramp100.txt` on transistors, in two halves side by side, and the model with jitter off on the same halves. The model takes its frequencies and delays from a short run at the ramp's simulator options, and both ring phases are re-read from the transistor run at every rise of `tin_b`. The figures below come from `signoff sim` of `agree` at the four corners on the circuits, benches and simulator options of commit 1a18d94 (extracted pair, schematic leaf cells; a scratch copy of the tree, 59 minutes of wall time with ten to twelve simulations sharing the 8 cores), and the CI run of 1a18d94 gave the same count and phase errors.
 
 | Figure | Limit | `tt` | `ss_cold` | `ss_hot` | `ff_hot` |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Run the tests (the waveform measurements, the spectrum, the model's checks and t
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running on the machine) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 225 s, its planted layout fault caught. The four `tester` runs, the longest, started 7.6 minutes in and took 24 to 25 minutes each. A second run, on commit 01321f6 (records and one test file changed), gave the same figures to the last printed digit and exited 0 after 34 minutes (`signoff/hoot.toml` 1,989 s, `signoff/hoot_rings.toml` 218 s). The runs of every bench at every corner and sample add up to about 250 CPU minutes. Two changes brought CI down from the 53 and 66 minutes of the CI runs of d784ca7 and 3e61a8e (`doc/notes/ci-time.md`): the benches simulate the drawn pair with its parallel fingers merged, which saves 20% of the time under CI's load in a side-by-side run, and the pair's configuration runs beside the core's. The rest of the gain is the machine, which ran the same unmerged deck 1.4 to 1.5 times faster than in those two runs; on a machine as slow as then, CI would take about 49 to 52 minutes. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 1a18d94, the first with `model` and `agree` (a fresh clone with an empty `HOME`; two other simulations shared the machine for its first 50 minutes), exited 0 after 102.5 minutes, past the 95 minutes that CI is held to and within its limit of 120. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 6,076 s, with only the logic bench's and the flow's rows open, every other row met at every corner and sample, and both planted circuit faults caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 351 s. The `agree` runs started 37 minutes in, once the rows before them had started their runs, and set the end. The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running on the machine) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 225 s, its planted layout fault caught. The four `tester` runs, the longest, started 7.6 minutes in and took 24 to 25 minutes each. A second run, on commit 01321f6 (records and one test file changed), gave the same figures to the last printed digit and exited 0 after 34 minutes (`signoff/hoot.toml` 1,989 s, `signoff/hoot_rings.toml` 218 s). The runs of every bench at every corner and sample add up to about 250 CPU minutes. Two changes brought CI down from the 53 and 66 minutes of the CI runs of d784ca7 and 3e61a8e (`doc/notes/ci-time.md`): the benches simulate the drawn pair with its parallel fingers merged, which saves 20% of the time under CI's load in a side-by-side run, and the pair's configuration runs beside the core's. The rest of the gain is the machine, which ran the same unmerged deck 1.4 to 1.5 times faster than in those two runs; on a machine as slow as then, CI would take about 49 to 52 minutes. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
 
 ## Layout of the repository
 
