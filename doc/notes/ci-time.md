@@ -54,3 +54,5 @@ Not done: a larger step cap (0.25 ns would save about 10% of the iterations, but
 The first `agree` ran the 100-period ramp in one run of 52.05 us. At `tt` it took 4,227 s of analysis (ngspice's figure, with five to seven other simulations on the machine), so the whole `agree` run came to about 73 minutes and CI to about 100 minutes, past the 95 that CI is held to. The ramp has no parallelism of its own, and the 0.2 ns step cap sets its time points.
 
 Fix: `agree` cuts the ramp into two halves of 50 periods and runs them side by side, with the short run beside them. Each half starts from the operating point with the ramp's 1 us preamble and its two warm-up periods (27.05 us), so every ramp period is simulated and compared once, and the two warm-ups and the start are simulated twice. The bench takes three cores while `signoff run` counts one, which the idle cores of the last third of CI absorb. The cost is 2 us more of the core a corner, about 2.5 CPU minutes.
+
+The CI run of 1a18d94 (a fresh clone, with two other simulations on the machine for its first 50 minutes) exited 0 after 102.5 minutes. The `agree` runs started 37 minutes in and ended about 100 minutes in, so `agree` still sets CI's end, past the 95 minutes that CI is held to. Cutting the ramp into four parts instead of two would shorten that path at about 2 us more of the core a part; it has not been run.
