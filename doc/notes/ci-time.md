@@ -55,4 +55,4 @@ The first `agree` ran the 100-period ramp in one run of 52.05 us. At `tt` it too
 
 Fix: `agree` cuts the ramp into two halves of 50 periods and runs them side by side, with the short run beside them. Each half starts from the operating point with the ramp's 1 us preamble and its two warm-up periods (27.05 us), so every ramp period is simulated and compared once, and the two warm-ups and the start are simulated twice. The bench takes three cores while `signoff run` counts one, which the idle cores of the last third of CI absorb. The cost is 2 us more of the core a corner, about 2.5 CPU minutes.
 
-The CI run of 1a18d94 (a fresh clone, with two other simulations on the machine for its first 50 minutes) exited 0 after 102.5 minutes. The `agree` runs started 37 minutes in and ended about 100 minutes in, so `agree` still sets CI's end, past the 95 minutes that CI is held to. Cutting the ramp into four parts instead of two would shorten that path at about 2 us more of the core a part; it has not been run.
+The CI run of 1a18d94 (a fresh clone, with two other simulations on the machine for its first 50 minutes) exited 0 after 102.5 minutes. The `agree` runs started 37 minutes in and ended about 98 minutes in, before the 201 s of the planted faults, so `agree` still sets CI's end, past the 95 minutes that CI is held to. Cutting the ramp into four parts instead of two would shorten that path at about 2 us more of the core a part; it has not been run.
