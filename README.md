@@ -140,7 +140,7 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` in one run from the operating point | as `convert`, and `analog_power_uw` | 4,227 s at `tt` |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
-The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The `model` and `agree` times come from the runs named under Model and agreement, and that of `ramp` from one run at `tt` (4,227 s of analysis with five to seven other simulations on the machine). The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
+The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The `model` times come from `signoff sim` runs of the bench at the four corners made while it was written, with other simulations on the machine, the `agree` times from the runs named under Model and agreement, and that of `ramp` from one run at `tt` (4,227 s of analysis with five to seven other simulations on the machine). The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
