@@ -3,13 +3,13 @@
 
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import agree_measure
+import hoot_deck
 import make_ramp
 from agree_measure import AgreeError
 from convert_check import check as convert_check
@@ -30,18 +30,6 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "fatal", "s
             "cannot open", "could not find", "unknown subckt", "no such vector")
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise AgreeError(f"{name} is not set")
-    return value
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def compose(deck, folder, header, netlist, replacements=()):
     """Write a deck with the corner's header and cells after its title line.
 
@@ -57,15 +45,15 @@ def compose(deck, folder, header, netlist, replacements=()):
     for text, replacement, times in replacements:
         if body.count(text) != times:
             raise AgreeError(f"{deck} holds {text} {body.count(text)} times, expected {times}")
-        body = body.replace(text, replacement)
-    body = body.replace(f"$ROOT/{COSIM}", library).replace("$ROOT", ROOT)
+    substitutions = [(text, replacement) for text, replacement, _ in replacements]
+    substitutions.append((f"$ROOT/{COSIM}", library))
     name = os.path.splitext(os.path.basename(deck))[0]
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
+        handle.write(hoot_deck.with_cells("\n".join(lines), header, netlist, substitutions))
 
     # load the kit's compact models
-    osdi = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    osdi = os.path.join(hoot_deck.environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
         handle.writelines(f"osdi {os.path.join(osdi, model)}.osdi\n" for model in OSDI)
@@ -156,18 +144,6 @@ def reuse(folder, data):
     return read_wrdata(os.path.join(folder, data)), text, used
 
 
-def printed_figure(log, name):
-    """A 'name = value' line that ngspice printed."""
-    for line in log.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() == name:
-            try:
-                return float(fields[1].split()[0])
-            except (ValueError, IndexError):
-                break
-    raise AgreeError(f"no figure {name} in the ramp's log")
-
-
 def run_model(folder, parameters, phases, seed, table, binary=os.path.join(ROOT, MODEL)):
     """Run the model in ramp mode and read its phases and samples."""
     if not os.access(binary, os.X_OK):
@@ -181,13 +157,13 @@ def run_model(folder, parameters, phases, seed, table, binary=os.path.join(ROOT,
     if os.path.exists(out_file):
         os.remove(out_file)
     print(f"agree: running the model in {folder}", flush=True)
-    before = children_cpu()
+    before = hoot_deck.children_cpu()
     with open(os.path.join(folder, "model.log"), "w") as handle:
         result = subprocess.run([binary, f"+params={parameter_file}", "+mode=ramp",
                                  f"+tin={table}", f"+phases={phase_file}",
                                  f"+out={out_file}"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    used = children_cpu() - before
+    used = hoot_deck.children_cpu() - before
     if result.returncode != 0:
         raise AgreeError(f"the model exited with {result.returncode} (see {folder}/model.log)")
     return agree_measure.read_model(out_file), used
@@ -215,8 +191,8 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="take the transistor runs already in the run folder")
     arguments = parser.parse_args()
-    folder = environment("SIGNOFF_DIR")
-    vdd = float(environment("SIGNOFF_VDD"))
+    folder = hoot_deck.environment("SIGNOFF_DIR")
+    vdd = float(hoot_deck.environment("SIGNOFF_VDD"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     short_folder = os.path.join(folder, "short")
     tables = ramp_parts(folder)
@@ -229,7 +205,7 @@ def main():
         short, _, short_cpu = reuse(short_folder, "agree_short.dat")
         ramps = [reuse(ramp_folder, "convert.dat") for ramp_folder in ramp_folders]
     else:
-        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        header, netlist = hoot_deck.environment("SIGNOFF_HEADER"), hoot_deck.environment("SIGNOFF_NETLIST")
         runs = [start_run(SHORT_DECK, short_folder, header, netlist)]
         try:
             for (table, stop), ramp_folder in zip(tables, ramp_folders):
@@ -251,7 +227,7 @@ def main():
         # The check's tin2 width error takes every pulse, the warm-ups' too, so it is left out
         part = convert_check(waves, logic, vdd)
         del part["tin2_width_error_ns"]
-        part["analog_power_uw"] = printed_figure(log, "analog_power_uw")
+        part["analog_power_uw"] = hoot_deck.read_figures(log, ["analog_power_uw"])["analog_power_uw"]
         part["ramp_cpu_s"] = ramp_cpu
         measured.append((part, agree_measure.ring_phases(waves, vdd),
                          agree_measure.transistor_samples(waves, logic, vdd),
@@ -282,6 +258,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (AgreeError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (AgreeError, MeasureError, hoot_deck.DeckError, OSError, KeyError, ValueError) as error:
         print(f"agree_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,14 +2,12 @@
 """Model bench: ring frequencies and noise at the corner, then the model's SNDR"""
 
 import argparse
-import math
 import os
-import re
-import resource
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import hoot_deck
 import hoot_spectrum
 import model_fit
 
@@ -37,10 +35,9 @@ RINGS_MEASURES = """
 RINGS_FIGURES = ["f_slow1_mhz", "f_fast1_mhz", "f_slow2_mhz", "f_fast2_mhz",
                  "drive1_in", "drive1_out", "drive2_in", "drive2_out"]
 NOISE_FIGURES = ["rj_fast_pct", "rj_slow_pct", "bias_noise_fast_ppm", "bias_noise_slow_ppm"]
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
-class BenchError(Exception):
+class BenchError(hoot_deck.DeckError):
     pass
 
 
@@ -53,8 +50,7 @@ def plain_deck(source, header, netlist):
         raise BenchError(f"{source}: {error.strerror}") from None
     if not lines:
         raise BenchError(f"{source} is empty")
-    body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
-    return f'{lines[0]}\n.include "{header}"\n.include "{netlist}"\n{body}\n'
+    return hoot_deck.with_cells("\n".join(lines), header, netlist) + "\n"
 
 
 def add_before_end(deck, extra):
@@ -65,42 +61,18 @@ def add_before_end(deck, extra):
     return "\n".join(lines[:-1]) + "\n" + extra.strip() + "\n.end\n"
 
 
-def read_figures(text, names):
-    """Values of 'name = number' lines; every name must appear with a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unparsed figure line: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no figure {', '.join(missing)} in the output")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise BenchError(f"figure {', '.join(bad)} is not a finite number")
-    return found
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_step(name, command, folder):
     """Run one simulation in its own folder, returning its output and CPU time."""
     os.makedirs(folder, exist_ok=True)
     log_path = os.path.join(folder, "run.log")
     print(f"model: running {name} in {folder}", flush=True)
-    before = cpu_seconds()
+    before = hoot_deck.children_cpu()
     with open(log_path, "w") as log:
         try:
             result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         except OSError as error:
             raise BenchError(f"{name}: cannot run {command[0]}: {error.strerror}") from None
-    used = cpu_seconds() - before
+    used = hoot_deck.children_cpu() - before
     with open(log_path) as log:
         output = log.read()
     if result.returncode != 0:
@@ -111,7 +83,7 @@ def run_step(name, command, folder):
 
 def ring_figures(output):
     """Frequencies (Hz) and driver delays (s) from the rings deck's output."""
-    values = read_figures(output, RINGS_FIGURES)
+    values = hoot_deck.read_figures(output, RINGS_FIGURES)
     figures = {name: values[f"{name}_mhz"] * 1e6 for name in ("f_slow1", "f_fast1", "f_slow2", "f_fast2")}
     for ring in ("1", "2"):
         delay = values[f"drive{ring}_out"] - values[f"drive{ring}_in"]
@@ -123,7 +95,7 @@ def ring_figures(output):
 
 def noise_figures(output, folder):
     """Cycle jitter and the fitted bias noise of each state from the ring_noise run."""
-    values = read_figures(output, NOISE_FIGURES)
+    values = hoot_deck.read_figures(output, NOISE_FIGURES)
     figures = {"rj_fast": values["rj_fast_pct"] / 100, "rj_slow": values["rj_slow_pct"] / 100}
     for state in ("fast", "slow"):
         path = os.path.join(folder, f"bias_noise_{state}.dat")
@@ -225,22 +197,15 @@ def check_model_built():
         raise BenchError(f"{MODEL} is missing (make model)")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Model SNDR from rings and ring_noise at the corner")
     parser.add_argument("--pulling-ppm", type=float, default=0.0,
                         help="pull of ring 1 by ring 2's phase (ppm of its frequency)")
     options = parser.parse_args(arguments)
 
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = environment("SIGNOFF_DIR")
+    header = hoot_deck.environment("SIGNOFF_HEADER")
+    netlist = hoot_deck.environment("SIGNOFF_NETLIST")
+    folder = hoot_deck.environment("SIGNOFF_DIR")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     check_model_built()
     print("model: frequencies and driver delays from rings (extracted pair, schematic leaf cells), "
@@ -305,6 +270,6 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError) as error:
+    except (hoot_deck.DeckError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

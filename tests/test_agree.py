@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import agree_bench
 import agree_measure
+import hoot_deck
 from agree_measure import AgreeError
 from hoot_measure import read_vcd
 from test_measure import write_vcd
@@ -371,15 +372,6 @@ def test_model_failure_fails(tmp_path):
         agree_bench.run_model(str(tmp_path / "run"), PARAMETERS, [(1e-6, 0.1, 0.2)], 1, "ramp.txt", str(binary))
 
 
-def test_printed_figure():
-    log = "analog_power_uw = 1.142000e+02\nTotal CPU time (seconds) = 3.2\n"
-    assert agree_bench.printed_figure(log, "analog_power_uw") == pytest.approx(114.2)
-    with pytest.raises(AgreeError):
-        agree_bench.printed_figure("analog_power_uw = nonsense\n", "analog_power_uw")
-    with pytest.raises(AgreeError):
-        agree_bench.printed_figure("", "analog_power_uw")
-
-
 # simulator runs
 
 FAKE_NGSPICE = """#!/bin/sh
@@ -415,7 +407,7 @@ def test_simulate_composes_and_runs(fake_simulator, monkeypatch):
     monkeypatch.setenv("FAKE_RUN", "good")
     waves, log, _ = agree_bench.simulate(deck, str(folder / "run"), "/h/header.spice", "/h/cells.spice", "run.dat", 2e-6)
     assert waves["time"][-1] == 2e-6
-    assert agree_bench.printed_figure(log, "analog_power_uw") == 100.0
+    assert hoot_deck.read_figures(log, ["analog_power_uw"])["analog_power_uw"] == 100.0
     text = (folder / "run" / "run.sp").read_text().splitlines()
     assert text[:3] == ["TEST deck", ".include \"/h/header.spice\"", ".include \"/h/cells.spice\""]
     assert text[3] == f".include \"{agree_bench.ROOT}/spice/hoot_core.spice\""

@@ -38,22 +38,6 @@ def test_add_before_end():
         model_bench.add_before_end("title\nv1 a 0 1\n", ".save v(a)")
 
 
-def test_read_figures():
-    text = "f_slow1_mhz         =  1.919000e+01\nrj_fast_pct = 3.5797e-02\nnoise = junk\n"
-    figures = model_bench.read_figures(text, ["f_slow1_mhz", "rj_fast_pct"])
-    assert figures == {"f_slow1_mhz": 19.19, "rj_fast_pct": 0.035797}
-
-
-@pytest.mark.parametrize("text", [
-    "f_slow1_mhz = 1.919e+01\n",
-    "f_slow1_mhz = 1.919e+01\nrj_fast_pct = nan\n",
-    "f_slow1_mhz = 1.919e+01\nrj_fast_pct = x3\n",
-])
-def test_read_figures_fails(text):
-    with pytest.raises(BenchError):
-        model_bench.read_figures(text, ["f_slow1_mhz", "rj_fast_pct"])
-
-
 def rings_output(delay1=300e-12, delay2=250e-12):
     lines = [f"{name}_mhz = {value / 1e6:.6e}" for name, value in RINGS.items()]
     lines += [f"drive1_in = 5.801e-07", f"drive1_out = {5.801e-07 + delay1:.6e}",
