@@ -8,7 +8,7 @@ CONFIG := signoff/hoot.toml
 
 .PHONY: all netlists setup test test-measure sim-tt skew cpu-time ramp rings-limit crossings clean
 
-all: netlists cosim model layout extracted
+all: netlists cosim model logic-bench-build layout extracted
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/logic_bench.mk
 
 # Install the test runner and numpy on a fresh machine
 setup:
