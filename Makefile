@@ -23,6 +23,8 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/logic_bench.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 # Install the test runner and numpy on a fresh machine
 setup:

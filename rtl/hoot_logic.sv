@@ -135,15 +135,17 @@ module hoot_logic
   wire blocked    = over_range || tester_flag;
 
   // Flag tester mode. The drivers take the forced states as soon as test
-  // rises, a load before the synchroniser sees it, so test sets the flag
-  // asynchronously. It clears from the first synchroniser stage, a load after
-  // test falls, when the drivers have taken tin_b and tin2 back.
-  /* verilator lint_off SYNCASYNCNET */
-  always_ff @(negedge ck_b or negedge rst_n or posedge test)
-    if (!rst_n)    tester_flag <= 1'b0;
-    else if (test) tester_flag <= 1'b1;
-    else           tester_flag <= test_meta;
-  /* verilator lint_on SYNCASYNCNET */
+  // rises, a load before the synchroniser sees it, so test itself raises the
+  // flag. It stays up from the first synchroniser stage for a load after test
+  // falls, when the drivers have taken tin_b and tin2 back. The flow's reader
+  // takes no register with two asynchronous loads, so the flag is an OR.
+  logic tester_hold;
+
+  always_ff @(negedge ck_b or negedge rst_n)
+    if (!rst_n) tester_hold <= 1'b0;
+    else        tester_hold <= test_meta;
+
+  assign tester_flag = test || tester_hold;
 
   // The holding registers and write bits are read without synchronisers.
   // Every write lands within two ring periods (170 ns at 12 MHz) of the rise
