@@ -19,8 +19,18 @@ module hoot_model_tb;
 
   // Sine input
   localparam real SINE_OFFSET    = 125e-9;
-  localparam real SINE_AMPLITUDE = 120e-9;
   localparam real SINE_FREQUENCY = 10e3;
+
+  // Sine amplitude, rms period jitter of tin and rms in-band wander of its
+  // rising edge (s), given in ns by plusargs
+  real amplitude  = 120e-9;
+  real tin_jitter = 0.0;
+  real tin_wander = 0.0;
+
+  // Wander band
+  localparam real WANDER_CORNER = 20e3;
+  localparam real BAND_LOW      = 100.0;
+  localparam real BAND_HIGH     = 20e3;
 
   logic        tin       = 1'b0;
   logic        ck        = 1'b0;
@@ -155,20 +165,97 @@ module hoot_model_tb;
   // High time of pulse k, the sine from pulse sine_first on
   function automatic real high_time(int pulse);
     if (sine_first < 0 || pulse < sine_first) return SINE_OFFSET;
-    return SINE_OFFSET + SINE_AMPLITUDE * $sin(2.0 * hoot_noise_pkg::PI * SINE_FREQUENCY * (pulse - sine_first) * PERIOD);
+    return SINE_OFFSET + amplitude * $sin(2.0 * hoot_noise_pkg::PI * SINE_FREQUENCY * (pulse - sine_first) * PERIOD);
   endfunction
 
-  // Pulse tin with every rise of ck
+  // Rising-edge errors of tin against ck, each kind from its own stream
+  hoot_noise_pkg::gauss_stream jitter_edges;
+  hoot_noise_pkg::gauss_stream wander_edges;
+  real wander_decay = 0.0;
+  real wander_drive = 0.0;
+  real wander       = 0.0;
+
+  // Seed the edge errors. White edge jitter of rms tin_jitter/sqrt(2) gives
+  // periods of rms tin_jitter. Wander is white noise through a pole at 20 kHz,
+  // scaled so that its rms from 100 Hz to 20 kHz is tin_wander, and starts in
+  // its stationary state.
+  function automatic void seed_edges(longint unsigned stream_seed);
+    real in_band;
+    real total;
+    jitter_edges = new(stream_seed, 9);
+    wander_edges = new(stream_seed, 10);
+    in_band = ($atan(BAND_HIGH / WANDER_CORNER) - $atan(BAND_LOW / WANDER_CORNER)) / (hoot_noise_pkg::PI / 2.0);
+    total = tin_wander / $sqrt(in_band);
+    wander_decay = $exp(-2.0 * hoot_noise_pkg::PI * WANDER_CORNER * PERIOD);
+    wander_drive = total * $sqrt(1.0 - wander_decay ** 2);
+    wander = total * wander_edges.normal();
+  endfunction
+
+  // Error of the next rising edge (s), late positive
+  function automatic real edge_error();
+    real error = 0.0;
+    if (tin_jitter != 0.0) error += tin_jitter / $sqrt(2.0) * jitter_edges.normal();
+    if (tin_wander != 0.0) begin
+      wander = wander_decay * wander + wander_drive * wander_edges.normal();
+      error += wander;
+    end
+    return error;
+  endfunction
+
+  function automatic bit in_sine(int pulse);
+    return sine_first >= 0 && pulse >= sine_first;
+  endfunction
+
+  function automatic real start_error(int pulse);
+    return in_sine(pulse) ? edge_error() : 0.0;
+  endfunction
+
+  task automatic give_pulse(int pulse, real width);
+    if (tin) $fatal(1, "hoot_model_tb: pulse %0d starts before the one before it ends", pulse);
+    tin = 1'b1;
+    #(width * SECOND);
+    tin = 1'b0;
+  endtask
+
+  // Pulse tin with every rise of ck. A pulse due early is launched one period
+  // ahead, from the rise of ck before its own.
   task automatic run_pulses();
     fork
-      forever begin
-        real width;
-        @(posedge ck);
-        width = high_time(pulses);
-        pulses++;
-        tin = 1'b1;
-        #(width * SECOND);
-        tin = 1'b0;
+      begin
+        real next_start = 0.0;
+        bit  next_early = 1'b0;
+        forever begin
+          real start;
+          real width;
+          bit  early;
+          int  pulse;
+          @(posedge ck);
+          pulse = pulses;
+          pulses++;
+          start = next_start;
+          early = next_early;
+          if (!early) width = high_time(pulse);
+
+          // Draw the next pulse's start now, in case it is due before its ck
+          next_start = start_error(pulse + 1);
+          next_early = next_start < 0.0;
+          if (next_early) begin
+            automatic int  ahead = pulse + 1;
+            automatic real ahead_width = high_time(ahead);
+            automatic real lead = PERIOD + next_start;
+            fork
+              begin
+                #(lead * SECOND);
+                give_pulse(ahead, ahead_width);
+              end
+            join_none
+          end
+
+          if (!early) begin
+            if (start > 0.0) #(start * SECOND);
+            give_pulse(pulse, width);
+          end
+        end
       end
     join_none
   endtask
@@ -292,7 +379,13 @@ module hoot_model_tb;
     end
 
   // Noise mode: the values of one source, one per interval
+  // The source tin_edge gives the rising-edge error of tin, one a period.
   task automatic run_noise(string source, int count);
+    if (source == "tin_edge") begin
+      $fdisplay(out, "# %s, one value every %g s", source, PERIOD);
+      for (int i = 0; i < count; i++) $fdisplay(out, "%.9e", edge_error());
+      return;
+    end
     $fdisplay(out, "# %s, one value every %g s", source, dut.noise_interval);
     for (int i = 0; i < count; i++) begin
       dut.step_noise();
@@ -300,23 +393,39 @@ module hoot_model_tb;
     end
   endtask
 
+  // A plusarg given as a number, or its default
+  function automatic real real_plusarg(string name, real default_value, real unit);
+    string text;
+    if (!$value$plusargs({name, "=%s"}, text)) return default_value;
+    if (!is_number(text)) $fatal(1, "hoot_model_tb: +%s=%s is not a number", name, text);
+    return text.atoreal() / unit;
+  endfunction
+
   initial begin
-    string mode;
-    string params_path;
-    string out_path;
-    string tin_path;
-    string phases_path;
-    string source;
-    int    count;
+    string           mode;
+    string           params_path;
+    string           out_path;
+    string           tin_path;
+    string           phases_path;
+    string           source;
+    int              count;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "hoot_model_tb: give +mode=sine, ramp or noise");
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "hoot_model_tb: give +params=FILE");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "hoot_model_tb: give +out=FILE");
     void'($value$plusargs("samples=%d", samples));
     if (samples < 1) $fatal(1, "hoot_model_tb: +samples must be positive");
+    amplitude = real_plusarg("amplitude", amplitude, SECOND);
+    tin_jitter = real_plusarg("tin_jitter", tin_jitter, SECOND);
+    tin_wander = real_plusarg("tin_wander", tin_wander, SECOND);
+    if (amplitude < 0.0 || amplitude >= SINE_OFFSET) $fatal(1, "hoot_model_tb: +amplitude must be at least 0 and below 125 ns");
+    if (tin_jitter < 0.0 || tin_wander < 0.0) $fatal(1, "hoot_model_tb: +tin_jitter and +tin_wander must not be negative");
 
     read_parameters(params_path);
     dut.configure();
+
+    // Seed the edge errors of tin from the model's seed
+    seed_edges(longint'($rtoi(dut.seed)));
     out = $fopen(out_path, "w");
     if (out == 0) $fatal(1, "hoot_model_tb: cannot write %s", out_path);
 
@@ -325,6 +434,9 @@ module hoot_model_tb;
         $fdisplay(out, "mode %s", mode);
         dut.write_parameters(out);
         if (mode == "sine") begin
+          $fdisplay(out, "parameter amplitude %.6g", amplitude);
+          $fdisplay(out, "parameter tin_jitter %.6g", tin_jitter);
+          $fdisplay(out, "parameter tin_wander %.6g", tin_wander);
           run_sine();
         end else begin
           if (!$value$plusargs("tin=%s", tin_path)) $fatal(1, "hoot_model_tb: ramp mode needs +tin=FILE");
