@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification, its limits and the plan. Each finding below was fixed in the plan before design. The last column names the run that covers the finding in this project. A row marked *pending* has its part or its run listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification, its limits and the plan. Each finding below was fixed in the plan before design. The last column names the run that covers the finding in this project. Where it names a bench or a row without a run, the run is the landing CI run of commit 169708f (``doc/records.md``), in which every row not listed in ``signoff/pending`` was met at every corner and sample. A row marked *pending* has its part or its run listed in ``signoff/pending``.
 
 First review
 ------------
@@ -88,8 +88,8 @@ A second review of the plan found four more cases by reading it. Each was checke
    * - 12
      - Both counts run from one ``tin_b`` rise to the next, so a rising edge that wanders within the allowed skew changes the period and reads as signal, about 14 codes for 40 ns of wander at 10 kHz.
      - medium
-     - None yet. The README states the rule that the period of ``tin`` must equal the period of ``ck``. Ending the counts on ``ck_b`` is open.
-     - Open in ``signoff/pending``.
+     - The datasheet states the rule that the period of ``tin`` must equal the period of ``ck``, and a limit on the in-band wander of the rising edge of ``tin`` taken from the model with the edge moved: 0.30 ns rms for 1 dB of SNDR loss and 1.15 ns rms for 58 dB. Ending the counts on ``ck_b`` instead was not built.
+     - ``make sweeps`` on commit 45f74b4 (model at ``tt`` and ``ss_cold``, ``doc/plots/requirements.txt``).
 
 Review of the first landing
 ---------------------------
@@ -169,12 +169,12 @@ The landing that closed the corners, the mismatch rows and the drawn pair was re
      - A starved ring's frequency follows its current over its node charge, so it moves by -220 to -990 ppm per mV of supply and 1.0 ppm per ppm of ``iref``. About 100 uV rms of in-band supply noise takes the model SNDR near 56.5 dB at ``ss_cold``, and no figure or requirement said so.
      - high
      - The model takes in-band supply and reference noise as inputs (``supply_noise_uv``, ``ref_noise_ppm``, off by default) scaled by each state's sensitivity. A ``sensitivity`` bench measures the sensitivities at every corner, and the datasheet states the largest supply and reference noise for 1 dB of SNDR loss and for 58 dB.
-     - The model's inputs, at the sensitivities of this finding: 70 uV rms of supply noise took the model SNDR at ``tt`` from 65.7 to 59.3 to 60.2 dB (``doc/notes/model-noise-terms.md``). The ``sensitivity`` bench and the datasheet are listed in ``signoff/pending`` (``review_sensitivity``, ``datasheet``).
+     - The model's inputs, at the sensitivities of this finding: 70 uV rms of supply noise took the model SNDR at ``tt`` from 65.7 to 59.3 to 60.2 dB (``doc/notes/model-noise-terms.md``). The ``sensitivity`` bench at the four corners in ``make sweeps`` on commit 45f74b4 gave -617 to -1086 ppm/mV in the slow state, -221 to -1053 ppm/mV in the fast state and 0.74 to 1.11 ppm per ppm of ``iref``. The model swept with those figures gave the datasheet's limits: 21.6 uV rms of supply noise and 18.3 ppm of reference noise for 1 dB of loss at ``tt``, 98 uV and 69 ppm for 58 dB (``doc/plots/requirements.txt``).
    * - 22
      - CI took 209 CPU minutes without ``agree``, ``model``, ``logic``, ``flow`` and ``sensitivity``, which add about 350, so CI comes to 70 to 80 minutes on 8 cores.
      - high
      - ``agree`` prints ``bad_samples``, ``analog_power_uw`` and ``write_margin_ns`` from the waveform check of ``convert``, and each bench's CPU time is recorded.
-     - ``agree`` prints the three figures. CI's run time and each bench's CPU time are recorded in the README.
+     - ``agree`` prints the three figures. Each bench's CPU time is recorded in the README and CI's run times in ``doc/records.md``.
    * - 23
      - In the 100-period ramp at ``tt`` and ``ss_cold``, one sample each had ``tin_b`` fall 55 and 217 ps before an ``r1`` edge, and ``tin2`` started one edge late. A model without this aperture differs there by one count in ``D2`` and ``DB1``.
      - low
@@ -189,12 +189,12 @@ The landing that closed the corners, the mismatch rows and the drawn pair was re
      - The conversion gain ``F_F1 - F_S1`` moves from 10.5 MHz (``ff_hot``) to 12.0 MHz (``tt``), so a code means a different high time at each corner by about 7%, and calibrating ``K`` does not remove it.
      - medium
      - The datasheet gives the gain at every corner and how the tester counts give it, ``(N_F1 - N_S1)`` over the window, and the ``sensitivity`` bench prints it.
-     - Listed in ``signoff/pending`` (``review_sensitivity``, ``datasheet``).
+     - The ``sensitivity`` bench prints ``gain_counts_per_ns`` (stretch row ``conversion_gain``): 0.01203, 0.01070, 0.01117 and 0.01048 counts per ns at ``tt``, ``ss_cold``, ``ss_hot`` and ``ff_hot`` in ``make sweeps`` on commit 45f74b4. The datasheet's calibration takes it from the tester counts.
    * - 26
      - ``code`` was 16 bits signed with ``K`` in Q0.12, which holds ``y`` only below 8. At ``tt`` the largest ``y`` is 8.05 for a 5 ns input, so codes near the sine's trough would wrap.
      - high
      - ``code`` is unsigned Q4.12, and a value out of its range saturates and sets ``ovr``.
-     - Row ``sndr`` at every corner and sample, whose sine reaches 5 ns, with every one of its 20,000 codes valid. ``tests/logic/hoot_logic_tb.sv`` checks saturation both ways. The ``logic`` bench at the ``tt`` and ``ss_cold`` frequencies is listed in ``signoff/pending`` (``bench_logic``).
+     - Row ``sndr`` at every corner and sample, whose sine reaches 5 ns, with every one of its 20,000 codes valid. ``tests/logic/hoot_logic_tb.sv`` checks saturation both ways. The ``logic`` bench (rows ``logic_bench`` and ``logic_reset``) checks every code against the filter's equation with the model at the ``tt`` and ``ss_cold`` frequencies, from 5 to 250 ns and with ``K`` at both ends of its range, and gave 0 failures of about 8,160 checks at each in a ``signoff sim`` run on commit 62ac8b6 and in a run of ``scripts/logic_bench.py`` on commit a97266c.
    * - 27
      - The ``model`` bench had no simulation at its own corner for the pulling or the aperture, and measuring pulling costs 3 to 7 CPU minutes a run.
      - medium
@@ -204,9 +204,9 @@ The landing that closed the corners, the mismatch rows and the drawn pair was re
      - On leaving tester mode the first code is off by about 3.5 units of ``y`` with ``valid`` high, because the forced states leave counts that no conversion made.
      - medium
      - ``valid`` is low while ``ovr`` is set, in tester mode, and for the two samples after either. A flag set by the rise of ``test`` itself blocks ``valid``, because the drivers take the forced states a load before the synchroniser sees ``test`` (``doc/notes/valid-entering-tester.md``).
-     - ``tests/logic/hoot_logic_tb.sv`` (``make test-logic``) enters tester mode before and after a load and checks ``valid`` on every sample. The ``logic`` bench is listed in ``signoff/pending`` (``bench_logic``).
+     - ``tests/logic/hoot_logic_tb.sv`` (``make test-logic``) enters tester mode before and after a load and checks ``valid`` on every sample. The ``logic`` bench enters and leaves tester mode mid-period with both holds and checks that ``valid`` stays low until the fourth load after ``test`` falls (runs as for finding 26). The planted fault ``logic_valid_one_sample``, which keeps ``valid`` low for one sample instead of two, gave 33 failures (16 at ``tt``, 17 at ``ss_cold``) when applied to a copy of commit 45f74b4 and run through ``scripts/logic_bench.py``.
    * - 29
      - ``tin2`` rises a clock-to-output delay after the ``r1`` edge that launches it, and after the flow the ``r1`` clock tree can delay the counters' clock by as much, so ``DB1`` could take the launching edge at random.
      - medium
      - The SDC gives ``tin2`` as an input of clock ``r1`` at the propagator's shortest and longest clock-to-``tin2`` delays from the transistor benches, so that hold covers it at both corners.
-     - Rows ``hold_slack`` and ``setup_slack``, listed in ``signoff/pending`` with the flow (``bench_flow``). ``agree`` measures the clock-to-``tin2`` delay (``qnp_rise_delay``) at every corner.
+     - Rows ``hold_slack`` and ``setup_slack``: a ``signoff sim`` run of ``flow`` on commit a97266c gave a worst hold slack of 0.10 ns (fast corner) and a worst setup slack of 4.51 ns, and hold on ``tin2`` was met by 0.36 ns at the fast corner and 0.44 ns at the slow one. ``agree`` measures the clock-to-``tin2`` delay (``qnp_rise_delay``) at every corner.

@@ -57,7 +57,7 @@ The core's benches (extracted pair, schematic leaf cells) gave:
 | Smallest write-to-load margin (ns) | | 144.8 | 148.2 | 157.3 | 123.3 | `convert` |
 | Tester counts against frequency times window (16-period hold) | within 1 count | 0.86 | 0.25 | 0.34 | 0.57 | `tester` |
 
-Every long run of the CI runs of 3e61a8e, d784ca7 and 37706b2 went through, with the step cap of 0.2 ns (see Time-step failures under Recorded runs). The rings reach their frequencies sooner after `en` with the bias bank's line boost (`doc/notes/bias-restart-timestep.md`): the start takes 53 to 95 ns against 109 to 224 ns before it. `rings` at `ff_hot` gave 1.5% lower frequencies than before the boost, and the other corners moved by under 0.1%. `rings` measures from 60 ns to 1.16 us after the supply ramp, while `startup` shows the lines settling to 0.1% only 2.3 to 3 us after `en`, so the likely cause is that `rings` sees the lines' settling, which the boost changed; no run separated it. The drawn pair alone (`pair`), which has no bias bank, did not move. The tester's count errors stay below one count, the quantization of a count.
+Every long run of the CI runs of 3e61a8e, d784ca7 and 37706b2 went through, with the step cap of 0.2 ns (see Time-step failures in `doc/records.md`). The rings reach their frequencies sooner after `en` with the bias bank's line boost (`doc/notes/bias-restart-timestep.md`): the start takes 53 to 95 ns against 109 to 224 ns before it. `rings` at `ff_hot` gave 1.5% lower frequencies than before the boost, and the other corners moved by under 0.1%. `rings` measures from 60 ns to 1.16 us after the supply ramp, while `startup` shows the lines settling to 0.1% only 2.3 to 3 us after `en`, so the likely cause is that `rings` sees the lines' settling, which the boost changed; no run separated it. The drawn pair alone (`pair`), which has no bias bank, did not move. The tester's count errors stay below one count, the quantization of a count.
 
 Over 10 mismatch samples at `tt`, `rings` gave `f_min_mhz` 19.11 to 19.20 and `ratio_min` 1.623 to 1.627 (rows `f_min_mismatch` and `ratio_mismatch` met), and `start_en` gave 28.59 to 29.32 MHz for ring 1 and 28.58 to 29.12 MHz for ring 2, the faster of the start 500 ns after `en` rises and the restart after a drop with `n16` mid-swing (rows `start_one_edge_ring1_mismatch` and `start_one_edge_ring2_mismatch` met; a three-edge start runs near 87 MHz). The frequencies are below the settled 31 MHz of `startup` because the bias lines have not settled 500 ns after `en`.
 
@@ -92,7 +92,14 @@ The `agree` bench runs the core with its logic over the 100-period ramp of `test
 
 The one disagreeing sample at `tt` and at `ss_hot` is the propagator's aperture: `tin_b` fell 0.090 ns and 0.119 ns before an `r1` rise, `tin2` was launched on the third rise, and the check of `convert` counts a pulse that does not start on the second rise as bad, although the counts agreed with the waveforms. The model launched no pulse late at any corner, because it runs each state at its settled frequency, while the transistor rings run about 0.5% slow in the first slow periods and 0.4% fast in the first fast periods after a change of state, which moves the model's `r1` rises at a fall of `tin_b` by up to about 0.35 ns against the transistors' (`doc/notes/agree-launch-in-model.md`). The largest count difference stayed within one count at every corner (`D1` or `D2` 1 and `DB1` 1 at `ss_hot` and `ff_hot`, none at `tt` and `ss_cold`). The phase errors stay under 0.02 cycle because the model is re-synchronised at every rise of `tin_b`. Each `agree` run took 85 to 86 CPU minutes, two ramp halves of 2,410 to 2,530 CPU s and the short run, against the plan's 55 to 60 (listed in `signoff/pending` as `review_agree_cost`).
 
+### Logic and flow
+
+The `logic` bench runs the logic with the model at the `tt` and `ss_cold` ring frequencies and gave 0 failures of about 8,160 checks at each, and the Icarus reset test 0 unknown outputs (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/logic_valid_one_sample.patch` gave 33 failures. The `flow` bench routed the logic with no violation and met timing at the library's slow and fast corners with a 5% derate: worst setup slack 4.51 ns and worst hold slack 0.10 ns, with hold on `tin2` met by 0.36 ns at the fast corner (rows `setup_slack`, `hold_slack` and `route_violations`, a `signoff sim` run on commit a97266c). Ring 1's conversion gain and each ring's sensitivity to supply and reference are in the datasheet.
+
 ## Getting started
+
+The datasheet (`doc/datasheet.md`) describes the macro's pins, modes, input timing and calibration, its characteristics at every corner, and what it requires of the supply, the reference and the input.
+
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE, xschem, Verilator, Icarus Verilog and the project's sign-off tool `signoff`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every open item listed in `signoff/pending`.
 
@@ -108,7 +115,7 @@ Run the tests (the waveform measurements, the spectrum, the model's checks and t
 make test
 ```
 
-CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. The CI run of 1a18d94, the first with `model` and `agree` (a fresh clone with an empty `HOME`; two other simulations shared the machine for its first 50 minutes), exited 0 after 102.5 minutes, past the 95 minutes that CI is held to and within its limit of 120. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 6,076 s, with only the logic bench's and the flow's rows open, every other row met at every corner and sample, and both planted circuit faults caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 351 s. The `agree` runs started 37 minutes in, once the rows before them had started their runs, and set the end. The CI run of 37706b2 (a fresh clone with an empty `HOME`, nothing else running on the machine) exited 0 after 35 minutes. `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 2,067 s, with every transistor row met at every corner and sample, only rows listed in `signoff/pending` open, and the planted circuit fault caught; `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 225 s, its planted layout fault caught. The four `tester` runs, the longest, started 7.6 minutes in and took 24 to 25 minutes each. A second run, on commit 01321f6 (records and one test file changed), gave the same figures to the last printed digit and exited 0 after 34 minutes (`signoff/hoot.toml` 1,989 s, `signoff/hoot_rings.toml` 218 s). The runs of every bench at every corner and sample add up to about 250 CPU minutes. Two changes brought CI down from the 53 and 66 minutes of the CI runs of d784ca7 and 3e61a8e (`doc/notes/ci-time.md`): the benches simulate the drawn pair with its parallel fingers merged, which saves 20% of the time under CI's load in a side-by-side run, and the pair's configuration runs beside the core's. The rest of the gain is the machine, which ran the same unmerged deck 1.4 to 1.5 times faster than in those two runs; on a machine as slow as then, CI would take about 49 to 52 minutes. The CI run of 0af6911 (step cap 0.5 ns, `startup` at reltol 1e-4) took 57 minutes and failed on two time-step stops; the CI run of 3313bc7, which ran both configurations side by side on a machine loaded by two other simulations, took 87 minutes and failed on time-outs and one stop. The earlier runs, on the circuits before the enable, the new bias bank and the drawn pair, took 58 minutes (commit 0aea4d1) and 29 minutes (commit e545027).
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run` on `signoff/hoot.toml` and, beside it from the start, on `signoff/hoot_rings.toml`, and prints `signoff/pending`. Its runs, with their times and results, are listed in `doc/records.md`.
 
 ## Layout of the repository
 
@@ -119,10 +126,11 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | `rtl/` | the counters, the tester mode and the output filter in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the analog core, with its testbench |
 | `benches/` | ngspice testbenches |
-| `scripts/` | waveform measurements used by the benches, the spectrum, the `model` and `agree` benches, the finger merge of the extracted netlists, and record runs |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
+| `scripts/` | waveform measurements used by the benches, the spectrum, the `model`, `agree`, `logic` and `flow` benches, the finger merge of the extracted netlists, the datasheet's sweeps and plots, and record runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `records/` | configuration of the long runs recorded below |
-| `doc/` | design review and design notes |
+| `records/` | configuration of the long runs recorded in `doc/records.md` |
+| `doc/` | the datasheet and its plots, the design review, recorded runs and design notes |
 
 ## Benches
 
@@ -137,40 +145,15 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | `pair` (`signoff/hoot_rings.toml`) | the extracted pair alone, both rings in both states, gear at reltol 1e-4 | `f_min_mhz` | 165 to 213 s (analysis time) |
 | `model` | `rings` and `ring_noise` at the bench's corner and sample (with each state's bias noise spectrum), then the model with jitter: the tester sequence with the 256-period hold writes `K` to `coef`, then 20,000 samples of the 10 kHz sine of 120 ns amplitude about 125 ns | `sndr_db`, `sfdr_db`, `gain_mismatch_before_pct`, `gain_mismatch_after_pct`, `noise_slope_db_per_decade`, and the inputs it used | 160 to 210 s |
 | `agree` | a 2.05 us run of the core and logic at the ramp's options for the model's frequencies and delays, beside the 100-period ramp of `tests/cases/ramp100.txt` in two halves (each from the operating point with the 1 us preamble and two warm-up periods, 27.05 us); then the model with jitter off on each half, both ring phases re-read at every rise of `tin_b` | `count_error`, `phase_error_cycles`, `bad_samples`, `analog_power_uw`, `write_margin_ns`, the aperture of the propagator, and the frequencies and delays | about 5,100 CPU s (the halves side by side), 59 minutes of wall time |
+| `sensitivity` | core with `test` high and static forces, each state for 0.3 us, at the corner's supply, 10 mV above it and with `iref` 1% high, trap at reltol 1e-4 | each ring's frequency, `supply_ppm_per_mv` and `iref_ppm_per_pct` of each ring and state, `gain_counts_per_ns` | 218 to 229 s |
+| `logic` | the logic with the model (jitter off) at the `tt` and `ss_cold` frequencies in Verilator: conversion against the filter's equation, stuck input, missing `ck` pulse, tester mode with both holds, entering and leaving it mid-period; the Icarus reset test | `failures`, `unknown_outputs` | 13 s with the build, 1.6 s without |
+| `flow` | the logic through the stock OpenROAD flow on 2 cores, timed after routing at the library's slow and fast corners with a 5% derate | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, and each corner's slacks | 458 s (264 s of wall time) |
 | `ramp` (`records/hoot_records.toml`, outside CI) | core and logic over the 100-period ramp of `tests/cases/ramp100.txt` in one run from the operating point | as `convert`, and `analog_power_uw` | 4,227 s at `tt` |
 | `rings_limit` (`records/hoot_records.toml`, outside CI) | the pair with its starving sources bypassed | `f_inv_mhz` | 64 s at `ss_cold` |
 
-The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The `model` times come from `signoff sim` runs of the bench at the four corners made while it was written, with other simulations on the machine, the `agree` times from the runs named under Model and agreement, and that of `ramp` from one run at `tt` (4,227 s of analysis with five to seven other simulations on the machine). The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
+The times are wall times of single-thread runs in the CI run of 37706b2, in which 8 to 11 runs shared the 8 cores; `pair` gives the analysis time that ngspice printed. The `model` times come from `signoff sim` runs of the bench at the four corners made while it was written, with other simulations on the machine, the `agree` times from the runs named under Model and agreement, the `sensitivity`, `logic` and `flow` times from `signoff sim` runs made while those benches were written (user and system time of `/usr/bin/time`, with up to three other simulations on the machine; the `flow` run is that of commit a97266c), and that of `ramp` from one run at `tt` (4,227 s of analysis with five to seven other simulations on the machine). The long benches of the core with its logic use gear at reltol 1e-3, a truncation tolerance of 7 and a step cap of 0.2 ns, and `doc/notes/simulator-options.md` and the note on the time step at a ring edge give the measurements behind that choice. `ring_noise` and `rings` are within the plan's CPU budgets. `startup` (3 minutes planned) is above it, because its fast ramp runs 3.5 us of both rings in 0.25 ns steps to time the 0.1% settling, and `convert` and `tester` are above theirs (13 and 21 minutes) by the cost of the step cap and of eight runs sharing the cores.
 
 `bad_samples` counts the samples after the first two in which `D1`, `D2` or `DB1` differs from the edges counted off the waveforms, in which `ovr` is set, or in which the width of `tin2` differs by more than 1 ns from its reconstruction `(DB1 + q1)/F_F1`. A `tin2` pulse that does not start on the second `r1` edge after `tin_b` falls also counts as bad.
 
-`make crossings` runs `ring_noise`, `rings`, `startup` and `convert` at the crossings of the specification's ranges (`records/hoot_crossings.toml`). Its results are under Recorded runs.
+`make crossings` runs `ring_noise`, `rings`, `startup` and `convert` at the crossings of the specification's ranges (`records/hoot_crossings.toml`). Its results are in `doc/records.md`.
 
-## Input timing
-
-`tin` must rise within 40 ns of `ck`, either way. Both counts run from one rise of `tin_b` to the next, so the period of `tin` must equal the period of `ck` from one sample to the next. A rising edge that wanders by 40 ns at 10 kHz changes the period by up to 1.26 ns and reads as about 14 codes of signal. Ending the counts on `ck_b` instead is still open (listed in `signoff/pending`).
-
-## Recorded runs
-
-These runs are too long for CI. Each was run once on the commit named, and its result is written here as it came, failures too.
-
-**Skew of `tin` against `ck` (design review findings 2 and 16).** `make skew` runs `convert` with `tin` 40 ns early and 40 ns late at `tt` and at `ss_cold`. On commit 648cade (gear at reltol 1e-3, xtrtol 7) all four runs went through with `bad_samples` 0 of 24. The smallest write-to-load margins were 191.4 ns (early) and 101.8 ns (late) at `tt`, and 189.1 ns and 105.6 ns at `ss_cold`. The largest `tin2` width errors were 0.43 ns and 0.62 ns. On commit f411844, with trap in place of gear, the same four runs also went through, with margins of 177.9 and 97.5 ns at `tt` and 185.4 and 103.5 ns at `ss_cold`.
-
-**The 100-period ramp at four corners (finding 16).** `make ramp` runs the ramp of `tests/cases/ramp100.txt` (100 periods from 5 ns to 250 ns after two warm-up periods, 52.05 us) at the four corners side by side. On commit 648cade (schematic pair without wire loads, as in the skew runs), with gear at reltol 1e-3 and xtrtol 7, it took 15,692 CPU s for the four corners (about 65 to 70 minutes each, with up to ten runs sharing the 8 cores). `ss_hot` went through with `bad_samples` 0 of 100, a write margin of 152.2 ns and a largest `tin2` width error of 0.71 ns. `tt` and `ss_cold` went through with `bad_samples` 1 of 100 each (write margins 141.0 ns and 146.3 ns). In both bad samples `tin_b` fell just before an `r1` edge (55 ps before it at `tt`, 217 ps at `ss_cold`), the propagator's flip-flops, still coming out of their clear, did not take that edge, and `tin2` rose on the third edge instead of the second. The counts agreed with the waveforms in both, so the converter saw the input as about 0.2 ns later, which the model must carry as an aperture of the propagator. `ff_hot` stopped with "Timestep too small" at 33.1682 us. On commit f411844 with trap, `ss_cold` went through with `bad_samples` 0, `ss_hot` had one bad sample of the same kind, and `tt` and `ff_hot` stopped with "Timestep too small". Gear went through the `ff_hot` ramp on the circuits of f411844, with `bad_samples` 0 and a write margin of 114.6 ns.
-
-**Inverter-limited rings (finding 3).** `signoff sim records/hoot_records.toml rings_limit --corner ss_cold --samples 0` (one corner of `make rings-limit`) ran on the schematic pair of commit f411844: 87.3 MHz with the starving sources bypassed, 2.9 times the fast state of the extracted pair at `ss_cold` (30.5 MHz), against the plan's 1.5.
-
-**Time-step failures.** `doc/notes/timestep-at-ring-edge.md` lists every run that stopped with "Timestep too small" and the reruns made to find the cause. Traced under gdb, the stop of `convert` at `tt` in the CI run of 0af6911 began with Newton iterates far past the rails (nodes of the propagator at up to 8e7 V), which the kit's PSP103, having no `$limit`, does not hold back, until its junction model took the square root of a negative number. In 4 us of `convert` with the 0.5 ns step cap the iterates went as far as 222 V past the rails; with a 0.2 ns cap no further than 11.8 V, for 17% more Newton iterations. The long benches now use that cap and Sparse alone, and the CI runs of 3e61a8e, d784ca7 and 37706b2 each went through all eight of their `convert` and `tester` runs (142 to 144 us of the core with its logic in each CI run). Nothing bounds an iterate, so the risk stays listed in `signoff/pending` (`review_timestep`).
-
-**Pulling of ring 1 by ring 2 (finding 10 of the project's own review).** `make pulling` runs the extracted pair at `tt` with both rings slow, reltol 1e-5 and 5 Ohm in the supply, and prints the largest change of ring 1's frequency against ring 2's phase: 372 ppm, against 173 ppm from a control run in which nothing joins the rings. The control's scatter shows that 0.6 us does not settle a ring started from an initial condition, so the figure holds only to about a factor of two.
-
-**Crossings.** `make crossings` ran on commit 5734e00 (extracted pair, `startup` still at reltol 1e-3) at three crossings of the specification's ranges. Every row that those benches feed was met where a run finished. The `ff_hot_wcs` runs of `startup` and `convert` had not finished when this was written.
-
-| Figure | `ff_hot_low` (ff, 1.08 V, 85 C) | `ss_cold_bcs` (ss, 1.08 V, -40 C, bcs passives) | `ff_hot_wcs` (ff, 1.32 V, 85 C, wcs passives) |
-|---|---|---|---|
-| `rj_pct` (%) | 0.0376 | 0.0318 | 0.0333 |
-| Bias noise, fast / slow (ppm) | 33.4 / 38.1 | 32.9 / 37.2 | 33.7 / 38.1 |
-| `f_min_mhz` / `ratio_min` | 20.39 / 1.600 | 19.79 / 1.536 | 16.08 / 1.658 |
-| `start_ns` / frequency after start (MHz) | 120.2 / 32.3 | 164.0 / 30.3 | not finished |
-| Supply current after `en` falls (uA) | 0.51 | 0.0026 | not finished |
-| `convert`: `bad_samples` / power (uW) | 0 of 24 / 108.6 | 0 of 24 / 77.7 | not finished |
