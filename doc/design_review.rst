@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification, its limits and the plan. Each finding below was fixed in the plan before design. The last column names the run that covers the finding in this project. Where it names a bench or a row without a run, the run is the landing CI run of commit 169708f (``doc/records.md``), in which every row not listed in ``signoff/pending`` was met at every corner and sample. A row marked *pending* has its part or its run listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification, its limits and the plan. Each finding below was fixed in the plan before design. The last column names the run that covers the finding in this project. Where it names a bench or a row without a run, the run is the CI run of commit f788ee4 (``doc/records.md``), which ended in ``SIGNOFF PASS`` with every row met at every corner and sample and every planted fault caught. A row marked *pending* has its part or its run listed in ``signoff/pending``.
 
 First review
 ------------

@@ -94,7 +94,7 @@ The one disagreeing sample at `tt` and at `ss_hot` is the propagator's aperture:
 
 ### Logic and flow
 
-The `logic` bench runs the logic with the model at the `tt` and `ss_cold` ring frequencies and gave 0 failures of about 8,160 checks at each, and the Icarus reset test 0 unknown outputs (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/logic_valid_one_sample.patch` gave 33 failures. The `flow` bench routed the logic with no violation and met timing at the library's slow and fast corners with a 5% derate: worst setup slack 4.51 ns and worst hold slack 0.10 ns, with hold on `tin2` met by 0.36 ns at the fast corner (rows `setup_slack`, `hold_slack` and `route_violations`, a `signoff sim` run on commit a97266c). Ring 1's conversion gain and each ring's sensitivity to supply and reference are in the datasheet.
+The `logic` bench runs the logic with the model at the `tt` and `ss_cold` ring frequencies and gave 0 failures of about 8,160 checks at each, and the Icarus reset test 0 unknown outputs (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/logic_valid_one_sample.patch` gave 33 failures. The `flow` bench routed the logic with no violation and met timing at the library's slow and fast corners with a 5% derate: worst setup slack 4.51 ns and worst hold slack 0.10 ns, with hold on `tin2` met by 0.36 ns at the fast corner (rows `setup_slack`, `hold_slack` and `route_violations`, a `signoff sim` run on commit a97266c). The CI run of f788ee4 gave the same figures, and both configurations ended in `SIGNOFF PASS` after 73 minutes (`doc/records.md`). Ring 1's conversion gain and each ring's sensitivity to supply and reference are in the datasheet.
 
 ## Getting started
 

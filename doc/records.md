@@ -29,6 +29,7 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 | Commit | Wall time | Result | Notes |
 |---|---|---|---|
+| f788ee4 | 4,372 s (72.9 min) | exit 0, `SIGNOFF PASS` on both configurations | first with `logic`, `flow` and `sensitivity`; nothing else running on the machine |
 | 169708f | 4,666 s (77.8 min) | passed | landing run |
 | 16c8779 | 4,184 s (69.7 min) | passed | landing run |
 | 1a18d94 | 6,149 s (102.5 min) | exit 0 | first with `model` and `agree`; two other simulations shared the machine for its first 50 minutes |
@@ -40,6 +41,8 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 | 0af6911 | 57 min | failed | two time-step stops (step cap 0.5 ns, `startup` at reltol 1e-4) |
 | 0aea4d1 | 58 min | not recorded here | circuits before the enable, the new bias bank and the drawn pair |
 | e545027 | 29 min | not recorded here | as 0aea4d1 |
+
+In the CI run of f788ee4, `signoff/hoot.toml` ended in `SIGNOFF PASS` after 4,315 s: all 26 rows met at every corner and sample (the spec check took 3,973 s) and its three planted faults caught (341 s), with `logic_bench` 0, `logic_reset` 0, `setup_slack` 4.51 ns, `hold_slack` 0.10 ns, `route_violations` 0, `agree_phase` 0.0131 cycles and the lowest SNDR 64.43 dB. `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 181 s, its planted layout fault caught. Only the project's own `review_` rows stood in `signoff/pending`.
 
 In the CI run of 1a18d94, `signoff/hoot.toml` ended in `SIGNOFF OPEN` after 6,076 s, with only the logic bench's and the flow's rows open, every other row met at every corner and sample, and both planted circuit faults caught. `signoff/hoot_rings.toml` ended in `SIGNOFF PASS` after 351 s. The `agree` runs started 37 minutes in, once the rows before them had started their runs, and set the end.
 
