@@ -402,13 +402,13 @@ module hoot_model_tb;
   endfunction
 
   initial begin
-    string           mode;
-    string           params_path;
-    string           out_path;
-    string           tin_path;
-    string           phases_path;
-    string           source;
-    int              count;
+    string mode;
+    string params_path;
+    string out_path;
+    string tin_path;
+    string phases_path;
+    string source;
+    int    count;
 
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "hoot_model_tb: give +mode=sine, ramp or noise");
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "hoot_model_tb: give +params=FILE");

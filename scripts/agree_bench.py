@@ -157,15 +157,12 @@ def run_model(folder, parameters, phases, seed, table, binary=os.path.join(ROOT,
     if os.path.exists(out_file):
         os.remove(out_file)
     print(f"agree: running the model in {folder}", flush=True)
-    before = hoot_deck.children_cpu()
-    with open(os.path.join(folder, "model.log"), "w") as handle:
-        result = subprocess.run([binary, f"+params={parameter_file}", "+mode=ramp",
-                                 f"+tin={table}", f"+phases={phase_file}",
-                                 f"+out={out_file}"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    used = hoot_deck.children_cpu() - before
-    if result.returncode != 0:
-        raise AgreeError(f"the model exited with {result.returncode} (see {folder}/model.log)")
+    returncode, _, used = hoot_deck.run_logged(
+        "model", [binary, f"+params={parameter_file}", "+mode=ramp", f"+tin={table}",
+                  f"+phases={phase_file}", f"+out={out_file}"],
+        os.path.join(folder, "model.log"), folder, error_type=AgreeError)
+    if returncode != 0:
+        raise AgreeError(f"the model exited with {returncode} (see {folder}/model.log)")
     return agree_measure.read_model(out_file), used
 
 

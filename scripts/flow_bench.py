@@ -5,11 +5,12 @@ import argparse
 import json
 import math
 import os
-import resource
 import shutil
-import subprocess
 import sys
 import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import hoot_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN_SCRIPT = os.path.join(ROOT, "flow", "run.sh")
@@ -29,7 +30,7 @@ FINISH_METRICS = {
 }
 
 
-class BenchError(Exception):
+class BenchError(hoot_deck.DeckError):
     pass
 
 
@@ -155,20 +156,12 @@ def run_flow(work, cores):
     log_path = os.path.join(work, "flow.log")
     environment = dict(os.environ, NUM_CORES=str(cores))
     print(f"flow: running {RUN_SCRIPT} in {work} on {cores} cores", flush=True)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    before = usage.ru_utime + usage.ru_stime
     start = time.monotonic()
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["sh", RUN_SCRIPT, work], stdout=log, stderr=subprocess.STDOUT,
-                                    env=environment)
-        except OSError as error:
-            raise BenchError(f"cannot run {RUN_SCRIPT}: {error.strerror}") from None
+    returncode, _, cpu = hoot_deck.run_logged(RUN_SCRIPT, ["sh", RUN_SCRIPT, work], log_path, None,
+                                              env=environment, error_type=BenchError)
     wall = time.monotonic() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime - before
-    if result.returncode != 0:
-        raise BenchError(f"the flow exited with {result.returncode}{first_error(log_path)}, see {log_path}")
+    if returncode != 0:
+        raise BenchError(f"the flow exited with {returncode}{first_error(log_path)}, see {log_path}")
     print(f"flow: done in {wall:.0f} s, {cpu:.0f} CPU s", flush=True)
     return cpu, wall
 
@@ -204,6 +197,6 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as error:
+    except hoot_deck.DeckError as error:
         print(f"flow_bench: {error}", file=sys.stderr)
         sys.exit(1)

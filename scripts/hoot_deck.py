@@ -4,6 +4,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -23,6 +24,23 @@ def environment(name):
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def run_logged(name, command, log_path, cwd, env=None, error_type=DeckError):
+    """Run a command with its output in a log: its exit code, its output and its CPU time.
+
+    A command that cannot start raises error_type, the calling bench's own kind.
+    """
+    before = children_cpu()
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, env=env)
+        except OSError as error:
+            raise error_type(f"{name}: cannot run {command[0]}: {error.strerror}") from None
+    used = children_cpu() - before
+    with open(log_path) as log:
+        output = log.read()
+    return result.returncode, output, used
 
 
 def with_cells(text, header, netlist, substitutions=()):

@@ -26,6 +26,15 @@ def blackman_harris(length):
     return WINDOW[0] - WINDOW[1] * np.cos(phase) + WINDOW[2] * np.cos(2 * phase) - WINDOW[3] * np.cos(3 * phase)
 
 
+def windowed_density(values, rate):
+    """Frequency, power and one-sided density (1/Hz) of each bin of a Blackman-Harris-windowed record."""
+    window = blackman_harris(len(values))
+    power = np.abs(np.fft.rfft((values - np.mean(values)) * window)) ** 2
+    density = 2 * power / (rate * np.sum(window ** 2))
+    frequency = np.arange(len(power)) * rate / len(values)
+    return frequency, power, density
+
+
 def group_power(power, centre, allowed):
     """Power of the bins within the signal half-width of centre that are allowed."""
     low = max(centre - SIGNAL_HALF_WIDTH, 0)
@@ -76,11 +85,7 @@ def analyse(samples, rate=2e6, band=20e3):
 
     # Window the record
     length = len(values)
-    window = blackman_harris(length)
-    spectrum = np.fft.rfft((values - np.mean(values)) * window)
-    power = np.abs(spectrum) ** 2
-    density = 2 * power / (rate * np.sum(window ** 2))
-    frequency = np.arange(len(power)) * rate / length
+    frequency, power, density = windowed_density(values, rate)
 
     # Find the signal in the band
     last = int(math.floor(band * length / rate * (1 + 1e-12)))

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -107,17 +106,9 @@ def run(name, command, folder):
     """Run one step with its output in a log, returning the output, exit code and CPU time."""
     log_path = os.path.join(folder, f"{name}.log")
     print(f"logic: running {name}", flush=True)
-    before = hoot_deck.children_cpu()
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"{name}: cannot run {command[0]}: {error.strerror}") from None
-    used = hoot_deck.children_cpu() - before
-    with open(log_path) as log:
-        output = log.read()
+    returncode, output, used = hoot_deck.run_logged(name, command, log_path, ROOT, error_type=BenchError)
     print(f"logic: {name} took {used:.1f} CPU s", flush=True)
-    return output, result.returncode, used
+    return output, returncode, used
 
 
 def main(arguments=None):

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -66,17 +65,9 @@ def run_step(name, command, folder):
     os.makedirs(folder, exist_ok=True)
     log_path = os.path.join(folder, "run.log")
     print(f"model: running {name} in {folder}", flush=True)
-    before = hoot_deck.children_cpu()
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"{name}: cannot run {command[0]}: {error.strerror}") from None
-    used = hoot_deck.children_cpu() - before
-    with open(log_path) as log:
-        output = log.read()
-    if result.returncode != 0:
-        raise BenchError(f"{name} exited with {result.returncode}, see {log_path}")
+    returncode, output, used = hoot_deck.run_logged(name, command, log_path, folder, error_type=BenchError)
+    if returncode != 0:
+        raise BenchError(f"{name} exited with {returncode}, see {log_path}")
     print(f"model: {name} took {used:.1f} CPU s", flush=True)
     return output, used
 

@@ -213,10 +213,7 @@ def read_table(path, labels=()):
 def spectrum_table(codes):
     """Output density (1/Hz in units of y) at every bin to 30 kHz, then averaged on a log grid."""
     values = np.asarray(codes, dtype=float)
-    window = hoot_spectrum.blackman_harris(len(values))
-    power = np.abs(np.fft.rfft((values - np.mean(values)) * window)) ** 2
-    density = 2 * power / (RATE * np.sum(window ** 2))
-    frequency = np.arange(len(power)) * RATE / len(values)
+    frequency, _, density = hoot_spectrum.windowed_density(values, RATE)
     rows = [(f, d) for f, d in zip(frequency, density) if 0 < f <= SPECTRUM_LINEAR_TO]
     edges = np.geomspace(SPECTRUM_LINEAR_TO, RATE / 2, SPECTRUM_LOG_POINTS + 1)
     for low, high in zip(edges[:-1], edges[1:]):

@@ -38,15 +38,15 @@ def noise_trace(tmp_path, parameters, source):
     return values
 
 
-def density(values):
-    """One-sided density (1/Hz) by averaged Hann-windowed segments, and its frequencies."""
-    window = np.hanning(SEGMENT)
-    total = np.zeros(SEGMENT // 2 + 1)
-    segments = len(values) // SEGMENT
+def density(values, segment=SEGMENT):
+    """One-sided density (per Hz) by averaged Hann-windowed segments, and its frequencies."""
+    window = np.hanning(segment)
+    total = np.zeros(segment // 2 + 1)
+    segments = len(values) // segment
     for index in range(segments):
-        piece = values[index * SEGMENT:(index + 1) * SEGMENT]
+        piece = values[index * segment:(index + 1) * segment]
         total += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
-    frequency = np.fft.rfftfreq(SEGMENT, INTERVAL)
+    frequency = np.fft.rfftfreq(segment, INTERVAL)
     return frequency, 2 * total / segments * INTERVAL / np.sum(window ** 2)
 
 

@@ -7,12 +7,13 @@ import subprocess
 import numpy as np
 import pytest
 
+from test_model_noise import band_rms, density
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 MODEL = os.path.join(ROOT, "build", "model", "hoot_model_tb")
 PERIOD = 500e-9
 COUNT = 2 ** 18
 SEGMENT = 2 ** 15
-BAND = (100.0, 20e3)
 FREQUENCIES = {"f_slow1": 19.19e6, "f_fast1": 31.20e6, "f_slow2": 19.15e6, "f_fast2": 31.25e6}
 QUIET = "".join(f"{name} {value:g}\n" for name, value in FREQUENCIES.items()) + "jitter 0\n"
 
@@ -38,23 +39,6 @@ def edge_errors(folder, arguments):
     return values
 
 
-def density(values):
-    """One-sided density (s^2/Hz) by averaged Hann-windowed segments, and its frequencies."""
-    window = np.hanning(SEGMENT)
-    total = np.zeros(SEGMENT // 2 + 1)
-    segments = len(values) // SEGMENT
-    for index in range(segments):
-        piece = values[index * SEGMENT:(index + 1) * SEGMENT]
-        total += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
-    frequency = np.fft.rfftfreq(SEGMENT, PERIOD)
-    return frequency, 2 * total / segments * PERIOD / np.sum(window ** 2)
-
-
-def band_rms(frequency, power):
-    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    return math.sqrt(np.sum(power[inside]) * (frequency[1] - frequency[0]))
-
-
 def sine_samples(folder):
     lines = (folder / "out.txt").read_text().splitlines()
     return np.array([[int(field) for field in line.split()[1:]] for line in lines if line.startswith("sample ")])
@@ -71,7 +55,7 @@ def test_period_jitter_rms(tmp_path):
 
 
 def test_wander_in_band_rms_and_corner(tmp_path):
-    frequency, power = density(edge_errors(tmp_path, ["+tin_wander=0.5"]))
+    frequency, power = density(edge_errors(tmp_path, ["+tin_wander=0.5"]), SEGMENT)
     assert abs(20 * math.log10(band_rms(frequency, power) / 0.5e-9)) < 0.5
 
     # Flat below the 20 kHz pole, 20 dB a decade above it
