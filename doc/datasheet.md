@@ -52,6 +52,7 @@ where `N` is the hold in periods and `y` is the band-filtered code divided by 40
 | Period of `tin` | equal to that of `ck` | | |
 | `sclk` period | 40 | | ns |
 | `sclk` start after the end of the tester hold | 200 | | ns |
+| High time of `test` | 500 | | ns |
 
 Both rings count from one rise of the buffered `tin` to the next, so the period of `tin` must equal the period of `ck` from one sample to the next, and every movement of the rising edge of `tin` is converted as signal. A rising edge that wanders by 40 ns at 10 kHz changes the period by up to 1.26 ns and reads as about 14 codes. The rise of `tin` must stay within 40 ns of the rise of `ck`, because the counts of each ring are loaded into the output 250 ns after `ck` rises and are written at most 170 ns after `tin` rises (`make skew` ran 40 ns early and late with no bad sample at `tt` and `ss_cold`, `doc/records.md`). Requirements on the jitter and wander of `tin` are under Requirements on the chip.
 
