@@ -29,6 +29,7 @@ CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff run`
 
 | Commit | Wall time | Result | Notes |
 |---|---|---|---|
+| d77c4e2 | 4,725 s (78.8 min) | exit 0, `SIGNOFF PASS` on both configurations | the benches' logged commands through one function; the same figures as f788ee4 |
 | f788ee4 | 4,372 s (72.9 min) | exit 0, `SIGNOFF PASS` on both configurations | first with `logic`, `flow` and `sensitivity`; nothing else running on the machine |
 | 169708f | 4,666 s (77.8 min) | passed | landing run |
 | 16c8779 | 4,184 s (69.7 min) | passed | landing run |
