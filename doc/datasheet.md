@@ -58,7 +58,7 @@ Both rings count from one rise of the buffered `tin` to the next, so the period 
 
 ## Tester mode and calibration
 
-Raise `test`. Counted in falling edges of the buffered clock from the rise of `test`, both rings are forced slow at edge 3, counted slow from edge 4 to edge `4 + N`, and counted fast from edge `5 + N` to edge `5 + 2N`, where `N` is 16, or 256 with `hold_long` high. `tin` and `ck` must keep running. The logic then loads the four counts into a 56-bit shift register at the first rising edge of `sclk` at which it sees the end, and shifts them out on `sdo`, most significant bit first, in the order `N_S1`, `N_F1`, `N_S2`, `N_F2`, one bit on each further rising edge of `sclk`. If `sclk` starts after the hold has ended, the MSB of `N_S1` is on `sdo` after the third rising edge of `sclk`. `sclk` must not start within 200 ns of the end of the hold, because the counts can still change for two ring periods. Lowering `test` returns to conversion. `valid` rises on the fourth load after `test` falls, because the logic leaves tester mode one load after `test` falls and the two codes after it still hold forced counts.
+Raise `test`. Counted in falling edges of the buffered clock from the rise of `test`, both rings are forced slow at edge 3, counted slow from edge 4 to edge `4 + N`, and counted fast from edge `5 + N` to edge `5 + 2N`, where `N` is 16, or 256 with `hold_long` high. `tin` and `ck` must keep running. The logic then loads the four counts into a 56-bit shift register at the first rising edge of `sclk` at which it sees the end, and shifts them out on `sdo`, most significant bit first, in the order `N_S1`, `N_F1`, `N_S2`, `N_F2`, one bit on each further rising edge of `sclk`. If `sclk` starts after the hold has ended, the MSB of `N_S1` is on `sdo` after the third rising edge of `sclk`. `sclk` must not start within 200 ns of the end of the hold, because the counts can still change for two ring periods. Lowering `test` returns to conversion. `valid` rises on the fifth load after `test` falls, because the tester flag stays up on the first two loads after `test` falls and the two codes after those still reach back to forced counts.
 
 The 16-period hold takes 37 periods (18.5 us) and gives `K` to about 3%. The 256-period hold takes 517 periods (259 us) and is the calibration: it gives `K` to about 0.2%.
 
@@ -72,7 +72,7 @@ Repeat the calibration after a change of supply or temperature that moves `G1` b
 
 ## Power-down and start-up
 
-`rst_n` low resets the logic and turns the analog core off: both rings stop in a state from which each starts with one edge, the bias bank and every starving source are off, and no node floats. When `rst_n` rises, a boost in the bias bank slews its lines, both rings run at full swing within 53 to 95 ns, and their frequencies settle to 0.1% within 2.3 to 2.9 us. Discard the codes of the first 3 us (six periods) after `rst_n` rises, although `valid` rises two periods after it.
+`rst_n` low resets the logic and turns the analog core off: both rings stop in a state from which each starts with one edge, the bias bank and every starving source are off, and no node floats. When `rst_n` rises, a boost in the bias bank slews its lines, both rings run at full swing within 53 to 95 ns, and their frequencies settle to 0.1% within 2.3 to 2.9 us. Discard the codes of the first 3 us (six periods) after `rst_n` rises, even where `valid` is high. `valid` rises no earlier than the fourth load after `rst_n` rises, because the first load is over range, with no write before it, and `valid` stays low for the two loads after it.
 
 ## Electrical characteristics
 
